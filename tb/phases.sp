@@ -12,25 +12,69 @@ vtm tm_source 0 pwl(0 {vdd} 180n {vdd} 180.2n 0 259.5n 0 259.7n {vdd} 385n {vdd}
 xclk_buffer clk clk_source vdd 0 sg13g2_buf_2
 xtm_buffer tm tm_source vdd 0 sg13g2_buf_1
 
+.include spice/chargeamp.spice
+
 xdut clk tm rst rstb az azb en enb xen wen cclk vdd 0 phases
 
 * column loads
-xload_rst rst 0 cparasitic c=15f
-xload_rstb rstb 0 cparasitic c=15f
-xload_az az 0 cparasitic c=15f
-xload_azb azb 0 cparasitic c=15f
-xload_en en 0 cparasitic c=60f
-xload_enb enb 0 cparasitic c=60f
-xload_xen xen 0 cparasitic c=40f
-xload_wen wen 0 cparasitic c=40f
-xload_cclk cclk 0 cparasitic c=30f
+* rst, rstb, az, azb, en and enb drive the column's own charge amplifier (its tgates and the
+* op-amp's switch gates), cclk its strongarm, and xen and wen the b inputs of its 16 row nand2_1
+* and 16 word-line and2_1, each net with the column's estimated wire
+xamp col vcm vout vout rst rstb az azb en enb iref vdd 0 chargeamp
+xcomparator vout vth cclk above vdd 0 strongarm
+xen_wire en 0 cparasitic c=15f
+xenb_wire enb 0 cparasitic c=15f
+xxen_wire xen 0 cparasitic c=25f
+xwen_wire wen 0 cparasitic c=25f
+
+* row and word-line gate inputs
+* one 16-finger device stands for each input's 16 cells, which doubled the run time; it leaves
+* out the miller charge of the cells' outputs, about 10 ps on xen at ff_hot
+xrow_n 0 xen 0 0 sg13_lv_nmos w=11.84u l=0.13u ng=16
+xrow_p vdd xen vdd vdd sg13_lv_pmos w=17.92u l=0.13u ng=16
+xword_n 0 wen 0 0 sg13_lv_nmos w=10.24u l=0.13u ng=16
+xword_p vdd wen vdd vdd sg13_lv_pmos w=13.44u l=0.13u ng=16
+
+* the charge amplifier's surroundings in the column
+xbias iref vdd 0 biasgen
+xcol_wire col 0 cparasitic c=25f
+xvout_wire vout 0 cparasitic c=30f
+xvout_load vout 0 cap_cmim w=18u l=18u
+
+* unit capacitors of the 16 cells, bottom plates low as at count 0
+xplate0 col 0 cap_cmim w=2.6u l=2.6u
+xplate1 col 0 cap_cmim w=2.6u l=2.6u
+xplate2 col 0 cap_cmim w=2.6u l=2.6u
+xplate3 col 0 cap_cmim w=2.6u l=2.6u
+xplate4 col 0 cap_cmim w=2.6u l=2.6u
+xplate5 col 0 cap_cmim w=2.6u l=2.6u
+xplate6 col 0 cap_cmim w=2.6u l=2.6u
+xplate7 col 0 cap_cmim w=2.6u l=2.6u
+xplate8 col 0 cap_cmim w=2.6u l=2.6u
+xplate9 col 0 cap_cmim w=2.6u l=2.6u
+xplate10 col 0 cap_cmim w=2.6u l=2.6u
+xplate11 col 0 cap_cmim w=2.6u l=2.6u
+xplate12 col 0 cap_cmim w=2.6u l=2.6u
+xplate13 col 0 cap_cmim w=2.6u l=2.6u
+xplate14 col 0 cap_cmim w=2.6u l=2.6u
+xplate15 col 0 cap_cmim w=2.6u l=2.6u
+
+* references through the source's 1 kOhm, decoupled as in the column
+vcm_source vcm_source 0 {0.75*vdd}
+rcm vcm_source vcm 1k
+xvcm_decap vcm 0 cap_cmim w=50u l=50u
+vth_source vth_source 0 {0.75*vdd}
+rth vth_source vth 1k
+xvth_decap vth 0 cap_cmim w=18u l=18u
 
 * klu, because the default sparse solver reaches NaN in the operating point at ss_cold
-.option method=gear reltol=1e-4 klu
+* a 1 TOhm shunt on every node gives the op-amp's inner nodes, which float while en is low,
+* a dc path; without it the operating point at ss_cold fails
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 save v(vdd) v(clk) v(tm) v(rst) v(rstb) v(az) v(azb) v(en) v(enb) v(xen) v(wen) v(cclk)
-tran 0.1n 605n
+tran 0.5n 605n
 
 let half = v(vdd)[0]/2
 let cycles = 6
