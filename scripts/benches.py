@@ -22,6 +22,9 @@ LONG_HIGH_NS = 500.0
 # written pattern, row 0 first
 PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1]
 
+# row inputs read against that pattern, row 0 in the lowest bit
+MIXED_INPUTS = [0xFFFF, 0x5A3C, 0xC3A5]
+
 
 @dataclass
 class Cycle:
@@ -38,6 +41,11 @@ def thermometer(count: int) -> int:
     return (1 << count) - 1
 
 
+def ramp_order() -> list[int]:
+    """Counts 0 to 16 in steps of 4 modulo 17, so the count read before each read does not track it."""
+    return [(4 * step) % (ROWS + 1) for step in range(ROWS + 1)]
+
+
 def column_cycles() -> list[Cycle]:
     ones = sum(1 << row for row, bit in enumerate(PATTERN) if bit)
     zeros = sum(1 << row for row, bit in enumerate(PATTERN) if not bit)
@@ -45,13 +53,20 @@ def column_cycles() -> list[Cycle]:
     cycles = [Cycle(kind="warmup", writes=[(ones, 1), (zeros, 0)])]
     for row in range(ROWS):
         cycles.append(Cycle(inputs=1 << row, expect=PATTERN[row], kind="readback"))
+
+    # products of mixed weights and mixed inputs
+    for inputs in MIXED_INPUTS:
+        cycles.append(Cycle(inputs=inputs, expect=bin(inputs & ones).count("1"), kind="mixed"))
     cycles[-1].writes = [(everything, 1)]
-    for count in range(ROWS + 1):
+
+    for count in ramp_order():
         cycles.append(Cycle(inputs=thermometer(count), expect=count, kind="ramp"))
 
     # test-mode bits at thresholds half a count either side of counts 0 and 16, in counts below vcm
-    cycles[-ROWS - 1].test, cycles[-ROWS - 1].threshold = True, -0.5
-    cycles[-1].test, cycles[-1].threshold = True, ROWS + 0.5
+    first_zero = next(cycle for cycle in cycles if cycle.kind == "ramp" and cycle.expect == 0)
+    first_full = next(cycle for cycle in cycles if cycle.kind == "ramp" and cycle.expect == ROWS)
+    first_zero.test, first_zero.threshold = True, -0.5
+    first_full.test, first_full.threshold = True, ROWS + 0.5
     cycles.append(Cycle(inputs=0, expect=0, kind="test", test=True, threshold=0.5))
     cycles.append(Cycle(inputs=thermometer(ROWS), expect=ROWS, kind="test", test=True, threshold=ROWS - 0.5))
     return cycles
@@ -202,8 +217,12 @@ def harness(title: str, cycles: list[Cycle], metered: bool = False) -> list[str]
         "xload vout 0 cap_cmim w=18u l=18u",
         "xabove_load above 0 cparasitic c=10f",
         "",
-        ".option method=gear klu",
+        "* the op-amp's inner nodes float between windows, so a 1 TOhm shunt gives them a dc path for the",
+        "* operating point; reltol=1e-4 keeps gear from stalling on a time step too small",
+        ".option method=gear klu reltol=1e-4 rshunt=1e12",
     ]
+    if metered:
+        lines += ["", "* the op-amp and its bias switch on their own supply", "vdda vdda 0 {vdd}"]
     return lines
 
 
@@ -247,10 +266,11 @@ def settle_deck() -> str:
     cycles = settle_cycles()
     begin = starts(cycles)
     end = begin[-1]
-    lines = harness("olivecolumn: settling of the 0 to 16, 16 to 0 and 0 to 8 transitions", cycles)
+    lines = harness("olivecolumn: settling of the 0 to 16, 16 to 0 and 0 to 8 transitions", cycles, metered=True)
     lines += [
+        "",
         ".control",
-        "save v(vout) v(vdd) v(xdut.en) i(vdd)",
+        "save v(vout) v(vdd) v(xdut.en) v(xdut.az) i(vdda)",
         f"tran 0.5n {end:g}n",
         "let step = v(vdd)[0]/40",
         "let half = v(vdd)[0]/2",
@@ -273,22 +293,31 @@ def settle_deck() -> str:
             "end",
         ]
 
-    # wake of the op-amp: supply current reaching 90% of its auto-zero level
+    # wake of the op-amp after a count-16 read: its own supply current reaching 90% of the
+    # auto-zero level, and how far vout strays from the level that auto-zero leaves
     lines += [
         "",
-        "* wake after a count-16 read, from the supply current",
-        "let supply_ua = -1e6*i(vdd)",
-        "let start = en3 + 7n",
-        "let stop = en3 + 8n",
-        "meas tran working_ua avg supply_ua from=$&start to=$&stop",
+        "* wake after a count-16 read",
+        "let supply_ua = -1e6*i(vdda)",
+        "meas tran az_open when v(xdut.az)=$&half fall=1 td=$&en3",
+        "let start = az_open - 1n",
+        "meas tran working_ua avg supply_ua from=$&start to=$&az_open",
         "let level = 0.9*working_ua",
         "meas tran woken when supply_ua=$&level rise=1 td=$&en3",
         "let wake_ns = 1e9*(woken - en3)",
+        "meas tran vout_open find v(vout) at=$&az_open",
+        "meas tran vout_high max v(vout) from=$&en3 to=$&az_open",
+        "meas tran vout_low min v(vout) from=$&en3 to=$&az_open",
+        "let wake_excursion_mv = 1e3*(vout_high - vout_open)",
+        "if (vout_open - vout_low) gt (vout_high - vout_open)",
+        "  let wake_excursion_mv = 1e3*(vout_open - vout_low)",
+        "end",
         "",
         "* auto-zero after count 16 against after count 0",
         "let az_shift_count = abs(final3 - final1)/step",
         'echo "err_count = $&err_count"',
         'echo "wake_ns = $&wake_ns"',
+        'echo "wake_excursion_mv = $&wake_excursion_mv"',
         'echo "az_shift_count = $&az_shift_count"',
         'echo "err_16_count = $&err2"',
         'echo "err_0_count = $&err3"',
@@ -324,9 +353,6 @@ def offcur_deck() -> str:
     lines = harness("olivecolumn: op-amp supply current with the bias off, after counts 0 and 16",
                     cycles, metered=True)
     lines += [
-        "",
-        "* the op-amp and its bias switch on their own supply",
-        "vdda vdda 0 {vdd}",
         "",
         ".control",
         "save i(vdda) v(xdut.en) v(vdd)",

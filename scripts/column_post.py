@@ -51,7 +51,7 @@ def figures(levels: list[float], bits: list[float], cycles: list[benches.Cycle],
 
     ramp = [(cycle.expect, level) for cycle, level in zip(cycles, levels) if cycle.kind == "ramp"]
     counts = np.array([count for count, _ in ramp], dtype=float)
-    if sorted(counts) != list(range(benches.ROWS + 1)):
+    if set(counts) != set(range(benches.ROWS + 1)):
         raise BenchDataError("the ramp must read every count from 0 to 16")
     ramp_levels = np.array([level for _, level in ramp])
     slope, intercept = np.polyfit(counts, ramp_levels, 1)
@@ -60,9 +60,9 @@ def figures(levels: list[float], bits: list[float], cycles: list[benches.Cycle],
     step = -slope
     residual = ramp_levels - (intercept + slope * counts)
 
-    errors = {"readback": 0, "ramp": 0, "test": 0}
+    errors = {"readback": 0, "mixed": 0, "ramp": 0, "test": 0}
     for cycle, level, bit in zip(cycles, levels, bits):
-        if cycle.kind in ("readback", "ramp"):
+        if cycle.kind in ("readback", "mixed", "ramp"):
             estimate = (intercept - level) / step
             if abs(estimate - cycle.expect) >= 0.5:
                 errors[cycle.kind] += 1
@@ -74,6 +74,7 @@ def figures(levels: list[float], bits: list[float], cycles: list[benches.Cycle],
     return {
         "errors": sum(errors.values()),
         "readback_errors": errors["readback"],
+        "mixed_errors": errors["mixed"],
         "ramp_errors": errors["ramp"],
         "test_errors": errors["test"],
         "step_mv": 1e3 * step,
@@ -93,9 +94,12 @@ def main() -> int:
         bits.append(sample(time, above, bit_ns * 1e-9))
     for name, value in figures(levels, bits, cycles, vdd).items():
         print(f"{name} = {value:.6g}")
+    first = {}
     for cycle, level in zip(cycles, levels):
         if cycle.kind == "ramp":
-            print(f"level_{cycle.expect}_v = {level:.6g}")
+            first.setdefault(cycle.expect, level)
+    for count in sorted(first):
+        print(f"level_{count}_v = {first[count]:.6g}")
     return 0
 
 

@@ -5,7 +5,7 @@ xref   dref vbp vdd vdd sg13_lv_pmos w=10u l=0.5u    ; 20 uA from the biasgen le
 xsref  dref en iref vss sg13_lv_nmos w=2u l=0.13u    ; series cut of the leg, nmos because a pmos here has only vdd - vsg of drive
 xdref  dref en vbp vss sg13_lv_nmos w=1u l=0.13u     ; diode link, opens so vbp holds
 xdrefp dref enb vbp vdd sg13_lv_pmos w=1u l=0.13u    ; pmos half of the link, cancels injection
-xcbp   vdd vbp cap_cmim w=12u l=12u                  ; 0.22 pF hold for vbp
+xcbp   vbp vdd cap_cmim w=12u l=12u                  ; 0.22 pF hold for vbp
 
 * nmos bias line
 xpbn   dbn vbp vdd vdd sg13_lv_pmos w=10u l=0.5u     ; 20 uA copy of the reference
@@ -17,34 +17,28 @@ xcbn   vbn vss cap_cmim w=20u l=20u                  ; 0.6 pF hold, the output l
 * first stage
 xtail  dtail vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ; 40 uA, two fingers of the diode
 xstail tail en dtail vss sg13_lv_nmos w=6u l=0.13u   ; series cut of the tail
-xin1   d1 inn tail vss sg13_lv_nmos w=16u l=0.5u ng=2 ; gm/id near 18, 1.4 mV avt sigma
-xin2   o1 inp tail vss sg13_lv_nmos w=16u l=0.5u ng=2 ; matches xin1
+xin1   d1 inn tail vss sg13_lv_nmos w=8u l=1u ng=2 ; long, so gm1 and the crossover sit well below the d1 and d5 mirror poles; 8 um2 keeps 1.4 mV avt sigma
+xin2   o1 inp tail vss sg13_lv_nmos w=8u l=1u ng=2 ; matches xin1
 xld1   d1 d1 vdd vdd sg13_lv_pmos w=30u l=0.35u ng=4 ; wide for low vsg, the pair keeps 0.2 V at ss_cold
 xld2   o1 d1 vdd vdd sg13_lv_pmos w=30u l=0.35u ng=4 ; matches xld1
 
 * second stage, non-inverting
 xs5    s5 enb vdd vdd sg13_lv_pmos w=4u l=0.13u      ; series cut of the input branch
 xm5    d5 o1 s5 vdd sg13_lv_pmos w=30u l=0.35u ng=4  ; 20 uA, same fingers and density as the mirror
-xm6    d5 d5 vss vss sg13_lv_nmos w=4u l=0.5u        ; mirror diode
-xm7    o2 d5 vss vss sg13_lv_nmos w=12u l=0.5u ng=3  ; 60 uA into o2, three fingers of the diode
+xm6    d5 d5 vss vss sg13_lv_nmos w=4u l=0.25u       ; mirror diode, short so the d5 pole stays high
+xm7    o2 d5 vss vss sg13_lv_nmos w=12u l=0.25u ng=3  ; 60 uA into o2, three fingers of the diode
 xs8    s8 enb vdd vdd sg13_lv_pmos w=9u l=0.13u      ; series cut of the load
 xm8    o2 vbp s8 vdd sg13_lv_pmos w=30u l=0.5u ng=3  ; 60 uA load, three fingers of the reference
 
 * output stage, inverting
 xs9    s9 enb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=6 ; series cut of the output device
-xm9    out o2 s9 vdd sg13_lv_pmos w=160u l=0.25u ng=16 ; gm3 near 4 mS at 360 uA, o2 sits near 0.75 V
-xs10   out en d10 vss sg13_lv_nmos w=30u l=0.13u ng=3 ; cut on the drain side, so the load's source never couples into vbn
-xm10   d10 vbn vss vss sg13_lv_nmos w=90u l=1u ng=18 ; 360 uA load, 18 fingers of the diode
-
-* inner nodes parked on out between windows
-* o1 and o2 both work near 0.75 vdd, so parking them on out at vcm keeps the miller charge
-* the same after every count and the wake starts from the same state
-xpark1 o1 en out vdd sg13_lv_pmos w=2u l=0.13u       ; pmos, since out sits at vcm while it conducts
-xpark2 o2 en out vdd sg13_lv_pmos w=2u l=0.13u       ; as xpark1, settles o2 within the 45 ns off phase
+xm9    out o2 s9 vdd sg13_lv_pmos w=160u l=0.25u ng=16 ; gm3 near 4 mS at 320 uA, o2 sits near 0.7 V
+xs10   s10 en vss vss sg13_lv_nmos w=30u l=0.13u ng=3 ; cut on the source side, so out never shares charge with a drain node left at vss
+xm10   out vbn s10 vss sg13_lv_nmos w=80u l=1u ng=16 ; 320 uA load, 16 fingers of the diode
 
 * nested miller compensation
-xcm1   out c1 cap_cmim w=20u l=20u                   ; 0.6 pF, 4 beta gm1/gm3 of the load
+xcm1   c1 out cap_cmim w=20u l=20u                   ; 0.6 pF, 4 beta gm1/gm3 of the load
 xrm1   c1 o1 vss rppd w=0.5u l=2u                    ; nulling resistor
-xcm2   out c2 cap_cmim w=17.5u l=17.5u               ; 0.46 pF, 2 gm2/gm3 of the load
+xcm2   c2 out cap_cmim w=17.5u l=17.5u               ; 0.46 pF, 2 gm2/gm3 of the load
 xrm2   c2 o2 vss rppd w=0.5u l=3u                    ; nulling resistor, sets the unity-gain margin
 .ends opamp

@@ -93,8 +93,8 @@ let gap_wen_rst = 1
 let gap_rst_en = 1
 let gap_az_xen = 1
 let gap_en_rst = 1
-let gap_en_az = 1
-let gap_rst_xen = 1
+let gap_az_en = 1
+let gap_xen_az = 1
 let gap_xen_wen = 1
 let az_min = 1
 let az_max = 0
@@ -177,10 +177,13 @@ while k lt cycles
   if rst_rise le en_fall
     let errors = errors + 1
   end
-  if az_rise le en_fall
+  if en_fall le az_rise
     let errors = errors + 1
   end
-  if xen_fall le rst_rise
+  if az_rise le xen_fall
+    let errors = errors + 1
+  end
+  if xen_fall le t_fall
     let errors = errors + 1
   end
   if wen_rise le xen_fall
@@ -207,13 +210,13 @@ while k lt cycles
   if gap lt gap_en_rst
     let gap_en_rst = gap
   end
-  let gap = az_rise - en_fall
-  if gap lt gap_en_az
-    let gap_en_az = gap
+  let gap = en_fall - az_rise
+  if gap lt gap_az_en
+    let gap_az_en = gap
   end
-  let gap = xen_fall - rst_rise
-  if gap lt gap_rst_xen
-    let gap_rst_xen = gap
+  let gap = az_rise - xen_fall
+  if gap lt gap_xen_az
+    let gap_xen_az = gap
   end
   let gap = wen_rise - xen_fall
   if gap lt gap_xen_wen
@@ -259,10 +262,10 @@ while k lt cycles
     if cclk_rise le t_fall
       let errors = errors + 1
     end
-    if en_fall le cclk_rise
+    if xen_fall le cclk_rise
       let errors = errors + 1
     end
-    let delay = en_fall - cclk_rise
+    let delay = xen_fall - cclk_rise
     if delay lt after_cclk
       let after_cclk = delay
     end
@@ -276,7 +279,7 @@ while k lt cycles
       end
     end
   else
-    let delay = en_fall - t_fall
+    let delay = xen_fall - t_fall
     if delay lt after_clk
       let after_clk = delay
     end
@@ -309,8 +312,8 @@ let least = gap_wen_rst
 let least = gap_rst_en lt least ? gap_rst_en : least
 let least = gap_az_xen lt least ? gap_az_xen : least
 let least = gap_en_rst lt least ? gap_en_rst : least
-let least = gap_en_az lt least ? gap_en_az : least
-let least = gap_rst_xen lt least ? gap_rst_xen : least
+let least = gap_az_en lt least ? gap_az_en : least
+let least = gap_xen_az lt least ? gap_xen_az : least
 let least = gap_xen_wen lt least ? gap_xen_wen : least
 let least = after_cclk lt least ? after_cclk : least
 let least = az_min lt least ? az_min : least
@@ -320,8 +323,8 @@ let az_min_ns = 1e9 * az_min
 let az_max_ns = 1e9 * az_max
 * az_ns is the extreme farther from 8.5 ns, the middle of the auto-zero window
 let az_ns = (az_max_ns - 8.5) gt (8.5 - az_min_ns) ? az_max_ns : az_min_ns
-let en_after_cclk_ns = 1e9 * after_cclk
-let en_after_clk_ns = 1e9 * after_clk
+let hold_after_cclk_ns = 1e9 * after_cclk
+let hold_after_clk_ns = 1e9 * after_clk
 let pair_skew_ns = 1e9 * skew
 let xen_after_en_ns = 1e9 * xen_after_en
 let en_high_ns = 1e9 * en_high
@@ -329,16 +332,16 @@ let gap_wen_rst_ns = 1e9 * gap_wen_rst
 let gap_rst_en_ns = 1e9 * gap_rst_en
 let gap_az_xen_ns = 1e9 * gap_az_xen
 let gap_en_rst_ns = 1e9 * gap_en_rst
-let gap_en_az_ns = 1e9 * gap_en_az
-let gap_rst_xen_ns = 1e9 * gap_rst_xen
+let gap_az_en_ns = 1e9 * gap_az_en
+let gap_xen_az_ns = 1e9 * gap_xen_az
 let gap_xen_wen_ns = 1e9 * gap_xen_wen
 echo "min_gap_ns = $&min_gap_ns"
 echo "az_ns = $&az_ns"
-echo "en_after_cclk_ns = $&en_after_cclk_ns"
+echo "hold_after_cclk_ns = $&hold_after_cclk_ns"
 echo "errors = $&errors"
 echo "az_min_ns = $&az_min_ns"
 echo "az_max_ns = $&az_max_ns"
-echo "en_after_clk_ns = $&en_after_clk_ns"
+echo "hold_after_clk_ns = $&hold_after_clk_ns"
 echo "pair_skew_ns = $&pair_skew_ns"
 echo "xen_after_en_ns = $&xen_after_en_ns"
 echo "en_high_ns = $&en_high_ns"
@@ -346,8 +349,8 @@ echo "gap_wen_rst_ns = $&gap_wen_rst_ns"
 echo "gap_rst_en_ns = $&gap_rst_en_ns"
 echo "gap_az_xen_ns = $&gap_az_xen_ns"
 echo "gap_en_rst_ns = $&gap_en_rst_ns"
-echo "gap_en_az_ns = $&gap_en_az_ns"
-echo "gap_rst_xen_ns = $&gap_rst_xen_ns"
+echo "gap_az_en_ns = $&gap_az_en_ns"
+echo "gap_xen_az_ns = $&gap_xen_az_ns"
 echo "gap_xen_wen_ns = $&gap_xen_wen_ns"
 .endc
 

@@ -60,8 +60,8 @@ def test_worst_bump_wins_in_either_order(order):
     levels[ramp_index(cycles, order[0])] += 0.004
     levels[ramp_index(cycles, order[1])] -= 0.002
     result = column_post.figures(levels, ideal_bits(cycles, levels), cycles, VDD)
-    counts = np.arange(17)
-    ramp = np.array([levels[ramp_index(cycles, count)] for count in counts])
+    counts = np.array([cycle.expect for cycle in cycles if cycle.kind == "ramp"], dtype=float)
+    ramp = np.array([level for cycle, level in zip(cycles, levels) if cycle.kind == "ramp"])
     slope, intercept = np.polyfit(counts, ramp, 1)
     worst = np.max(np.abs(ramp - intercept - slope * counts)) / -slope
     assert result["inl_count"] == pytest.approx(worst, rel=1e-9)
@@ -82,6 +82,16 @@ def test_wrong_readback_counts_once():
     levels[first] -= STEP
     result = column_post.figures(levels, ideal_bits(cycles, levels), cycles, VDD)
     assert result["readback_errors"] == 1
+    assert result["errors"] == 1
+
+
+def test_wrong_mixed_read_counts_once():
+    cycles = benches.column_cycles()
+    levels = ideal_levels(cycles)
+    first = next(k for k, cycle in enumerate(cycles) if cycle.kind == "mixed")
+    levels[first] += STEP
+    result = column_post.figures(levels, ideal_bits(cycles, levels), cycles, VDD)
+    assert result["mixed_errors"] == 1
     assert result["errors"] == 1
 
 

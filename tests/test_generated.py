@@ -4,6 +4,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import numpy as np  # noqa: E402
+
 import benches  # noqa: E402
 import netlists  # noqa: E402
 
@@ -23,7 +25,14 @@ def test_benches_are_current():
 def test_column_sequence():
     cycles = benches.column_cycles()
     ramp = [cycle.expect for cycle in cycles if cycle.kind == "ramp"]
-    assert ramp == list(range(17))
+    assert sorted(ramp) == list(range(17))
+    # the count read before each read must not track it, or a residue of the previous read hides in the fit
+    assert abs(np.corrcoef(ramp[:-1], ramp[1:])[0, 1]) < 0.1
+    mixed = [cycle for cycle in cycles if cycle.kind == "mixed"]
+    ones = sum(1 << row for row, bit in enumerate(benches.PATTERN) if bit)
+    assert len(mixed) >= 3
+    assert all(cycle.expect == bin(cycle.inputs & ones).count("1") for cycle in mixed)
+    assert len({cycle.expect for cycle in mixed}) == len(mixed)
     readback = [cycle.expect for cycle in cycles if cycle.kind == "readback"]
     assert readback == benches.PATTERN
     for cycle in cycles:
