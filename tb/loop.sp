@@ -69,8 +69,16 @@ let phase_deg = 180/pi*cph(loop)
 meas ac crossing when gain_db=0 fall=1
 meas ac phase_at find phase_deg at=crossing
 let pm_deg = 180 + phase_at
+meas ac last_crossing when gain_db=0 fall=last
+meas ac phase_last find phase_deg at=last_crossing
+let pm_last_deg = 180 + phase_last
+meas ac turn when phase_deg=-180 fall=1
+meas ac gain_at_turn find gain_db at=turn
+let gm_db = -gain_at_turn
 let ugf_mhz = crossing/1e6
 echo "pm_deg = $&pm_deg"
+echo "pm_last_deg = $&pm_last_deg"
+echo "gm_db = $&gm_db"
 echo "ugf_mhz = $&ugf_mhz"
 
 * auto-zero phase, unity gain through the az switch
@@ -87,11 +95,19 @@ ac dec 40 10k 3g
 let loop = -1/(1-1/(2*(ac3.ix*v(out) - ac3.vx*i(vprobe)) + ac3.vx + i(vprobe)))
 let gain_db = db(loop)
 let phase_deg = 180/pi*cph(loop)
-meas ac crossing when gain_db=0 fall=1
-meas ac phase_at find phase_deg at=crossing
-let pm_az_deg = 180 + phase_at
-let ugf_az_mhz = crossing/1e6
+meas ac crossing_az when gain_db=0 fall=1
+meas ac phase_at_az find phase_deg at=crossing_az
+let pm_az_deg = 180 + phase_at_az
+meas ac last_crossing_az when gain_db=0 fall=last
+meas ac phase_last_az find phase_deg at=last_crossing_az
+let pm_az_last_deg = 180 + phase_last_az
+meas ac turn_az when phase_deg=-180 fall=1
+meas ac gain_at_turn_az find gain_db at=turn_az
+let gm_az_db = -gain_at_turn_az
+let ugf_az_mhz = crossing_az/1e6
 echo "pm_az_deg = $&pm_az_deg"
+echo "pm_az_last_deg = $&pm_az_last_deg"
+echo "gm_az_db = $&gm_az_db"
 echo "ugf_az_mhz = $&ugf_az_mhz"
 .endc
 .end
