@@ -66,7 +66,10 @@ The last column names the bench or row that covers it, all in ``signoff/olivecol
        shared line by 67 mV inside the settling window.
      - biasgen gives each column its own cascoded leg into the column's local reference.
      - no run yet. A single column has one leg and nothing to share, so the case exists only once
-       columns are tiled; the tile bench comes with the tile.
+       columns are tiled; the tile bench comes with the tile. Between windows the leg clamp holds
+       iref at 0.14 V at ss_cold against 0.41 V in the window, and vcas moves by about 10 mV at
+       each en edge (biasstart bench, schematic): harmless in one column, and the kick that a
+       shared generator must absorb once columns are tiled.
    * - F8
      - major
      - ss_cold, count 16. Slew was taken as 100 V/us where I_tail/Cm1 gives 50 to 63 V/us, and xen
@@ -107,8 +110,9 @@ shortest bench that shows it.
        so Cm1 kept the charge of the high count, and the op-amp had to slew it back inside the
        auto-zero interval, leaving about 0.9 count in the next read.
      - Held in simulation once the inner nodes float: a count-0 read after count 16 came out 1.3
-       counts off at tt (schematic, development bench with ideal phases). Both inner nodes are now parked on out, which reset holds at vcm, between
-       windows, so the Miller charge at each wake is the same after every count.
+       counts off at tt (schematic, development bench with ideal phases). The op-amp now stays on
+       until out is back at vcm, so the Miller charge at each wake is the same after every count
+       (case C1 below).
      - settle bench, az_shift_count at every corner (row autozero_history)
    * - R2
      - Test mode. The phase generator waited only for cclk to rise, so reset could pull vout back
@@ -127,3 +131,66 @@ shortest bench that shows it.
        comparator's offset change over its input range, and test bits judged in the mismatch
        samples come with the sequencer.
      - listed in signoff/pending (test_thresholds)
+
+Review of the landed column
+---------------------------
+
+The column bench at tt and the settle bench at tt, ss_cold and ff_hot were read with the op-amp's
+inner nodes saved. The cases below came from those waveforms, and one more from the compensation
+work they led to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - C1
+     - Every wake kicked out by 250 to 370 mV, because o1 and o2 were parked on out at vcm, far
+       above their working levels; at ff_hot the residue followed the previous count.
+     - Fixed. The op-amp returns out to vcm and settles before en falls, so it wakes from its
+       working state (doc/notes/wake-from-working-state.rst).
+     - settle bench, rows wake_excursion (50 mV), autozero_history and wake at every corner
+   * - C2
+     - The count ramp read count k after count k-1, so a residue that follows the previous count
+       was a straight line that the fit absorbed.
+     - Fixed. The counts are read in steps of 4 modulo 17, so the count before each read does not
+       track it, and three reads mix stored weights and row inputs.
+     - column bench, rows column, inl and inl_mismatch
+   * - C3
+     - Offset margin 2.3 mV at tt, from one-sided injection of the az switch and the op-amp's own
+       offset.
+     - Fixed by the new end of window: without the parking switches the mean fell to -1.5 mV and
+       sigma to 1.4 mV (offset bench, 8 samples, schematic). A half-size dummy switch on col
+       overcorrected to +3.6 mV and was not kept.
+     - offset row, 30 samples, on the extracted op-amp
+   * - C4
+     - The start-up row was measured against whatever final current the run reached.
+     - Fixed. The replica toggles from en low at 10 MHz and rows hold the final leg current; the
+       1 us and 200 us ramps run too.
+     - biasstart and biasstart_1us benches, rows bias_leg and bias_startup_1us; make biasstart-slow
+   * - C5
+     - The phases bench loaded en and enb with 60 fF each.
+     - Fixed. The phase outputs drive the real charge amplifier, comparator and row and
+       word-line gates.
+     - phases bench
+   * - C6
+     - The leg clamp and vcas move at each en edge.
+     - Recorded against F7, harmless in one column.
+     - F7 above
+   * - C7
+     - A read of random weights and inputs stopped at ss_cold on a time step too small.
+     - Fixed. Every transient bench runs gear with KLU, reltol 1e-4 and a 1 TOhm node shunt,
+       because the op-amp's inner nodes float between windows.
+     - every transient bench at every corner and sample in CI
+   * - C8
+     - MIM bottom plates sat on the held vbp line and on the nulling-resistor side of o1 and o2.
+     - Fixed. Each bottom plate is on vdd or on out.
+     - LVS of the drawn op-amp, which compares plate order
+   * - C9
+     - The auto-zero loop had 1.3 dB of gain margin at ff_hot, hidden by 55 deg at the first
+       crossing; a longer nulling resistor made it oscillate at 650 MHz.
+     - Fixed. Longer input pair and short second-stage mirror (doc/notes/gain-margin.rst).
+     - loop bench, gain_margin and last-crossing rows; opamp_loop on the extracted op-amp

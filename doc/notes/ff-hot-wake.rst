@@ -25,5 +25,6 @@ Attempts on the settle bench at ff_hot, none kept:
      - no figure, the transient stopped on a time step too small
 
 The residue does not fall steadily with the hold capacitance, so the cause is the ringing at the
-end of auto-zero rather than the coupling into vbn alone. The fix belongs to a calmer wake, for
-example inner-node parking nearer the working points, and comes with the corner work.
+end of auto-zero rather than the coupling into vbn alone. The op-amp now stays on until out is back
+at vcm and wakes from its working state, which brings the shift to 0.004 count at ff_hot
+(wake-from-working-state.rst).

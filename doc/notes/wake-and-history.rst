@@ -9,8 +9,6 @@ and Cm2 lifted both inner nodes, and the next count-0 read came out 1.3 counts o
 (schematic, development bench with ideal phases, tt).
 
 The output stage is now a PMOS common source with an NMOS current-source load, so both inner
-nodes work near 0.75 vdd. Between windows both are parked on out, which reset holds at vcm, so the
-Miller charge is the same after every count and the wake starts from the same state. The load's
-switch sits on its drain side, because a source-side switch coupled each cycle's output swing
-into the held vbn line. The remaining change after a count-16 read is the settle bench's
-az_shift_count.
+nodes work near 0.75 vdd. Parking both on out at vcm made the Miller charge the same after every
+count, but the wake then started far from the working point; wake-from-working-state.rst has the
+scheme that replaced it.

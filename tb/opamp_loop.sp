@@ -1,0 +1,87 @@
+op-amp loop gain in unity-gain auto-zero, through a Tian probe at the op-amp output
+
+.include spice/chargeamp.spice
+.include spice/tgate.spice
+.include spice/biasgen.spice
+.include spice/cim_cell.spice
+.include spice/strongarm.spice
+
+* supply, vcm from the SoC through 1 kOhm, bias from the generator
+vdd vdd 0 {vdd}
+vcm_source vcm_source 0 {0.75*vdd}
+rcm vcm_source vcm 1k
+xvcm_decap vcm 0 cap_cmim w=50u l=50u
+xbias iref vdd 0 biasgen
+
+* bias on, reset open, auto-zero switch closed
+ven en 0 {vdd}
+venb enb 0 0
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+vaz az 0 {vdd}
+vazb azb 0 0
+
+* op-amp with its feedback network and switches, probe between drive and out
+xamp col vcm drive out rst rstb az azb en enb iref vdd 0 chargeamp
+vprobe out drive dc 0 ac 1
+iprobe 0 out dc 0 ac 0
+
+* the column's 16 cells with their plates low, and the wire
+xcell0 0 bl blb vdd col vdd 0 cim_cell
+xcell1 0 bl blb vdd col vdd 0 cim_cell
+xcell2 0 bl blb vdd col vdd 0 cim_cell
+xcell3 0 bl blb vdd col vdd 0 cim_cell
+xcell4 0 bl blb vdd col vdd 0 cim_cell
+xcell5 0 bl blb vdd col vdd 0 cim_cell
+xcell6 0 bl blb vdd col vdd 0 cim_cell
+xcell7 0 bl blb vdd col vdd 0 cim_cell
+xcell8 0 bl blb vdd col vdd 0 cim_cell
+xcell9 0 bl blb vdd col vdd 0 cim_cell
+xcell10 0 bl blb vdd col vdd 0 cim_cell
+xcell11 0 bl blb vdd col vdd 0 cim_cell
+xcell12 0 bl blb vdd col vdd 0 cim_cell
+xcell13 0 bl blb vdd col vdd 0 cim_cell
+xcell14 0 bl blb vdd col vdd 0 cim_cell
+xcell15 0 bl blb vdd col vdd 0 cim_cell
+rbl bl 0 1k
+rblb blb vdd 1k
+xcol_wire col 0 cparasitic c=20f
+
+* vout: comparator input, wire and the next stage's 0.5 pF
+xcomparator out vcm 0 above vdd 0 strongarm
+xout_wire out 0 cparasitic c=30f
+xload out 0 cap_cmim w=18u l=18u
+
+.nodeset v(out)={0.75*vdd} v(drive)={0.75*vdd} v(col)={0.75*vdd}
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+alter vprobe ac = 1
+alter iprobe ac = 0
+ac dec 40 10k 3g
+let vx = v(out)
+let ix = i(vprobe)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 10k 3g
+let loop = -1/(1-1/(2*(ac1.ix*v(out) - ac1.vx*i(vprobe)) + ac1.vx + i(vprobe)))
+let gain_db = db(loop)
+let phase_deg = 180/pi*cph(loop)
+meas ac crossing when gain_db=0 fall=1
+meas ac phase_at find phase_deg at=crossing
+let pm_deg = 180 + phase_at
+meas ac last_crossing when gain_db=0 fall=last
+meas ac phase_last find phase_deg at=last_crossing
+let pm_last_deg = 180 + phase_last
+meas ac turn when phase_deg=-180 fall=1
+meas ac gain_at_turn find gain_db at=turn
+let gm_db = -gain_at_turn
+let ugf_mhz = crossing/1e6
+let dc_gain_db = gain_db[0]
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "dc_gain_db = $&dc_gain_db"
+echo "pm_last_deg = $&pm_last_deg"
+echo "gm_db = $&gm_db"
+.endc
+.end
