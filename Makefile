@@ -2,16 +2,19 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: column test pytest signoff generate plots clean
+.PHONY: column test pytest gds signoff biasstart-slow crossings generate clean
 
 # the whole column at tt: its levels, errors, step and linearity
 column:
 	signoff sim signoff/olivecolumn.toml column --corner tt --samples 0
 
-test: pytest signoff
+test: pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+gds:
+	$(PYTHON) layout/opamp.py build/gds/opamp.gds
 
 signoff:
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -19,12 +22,35 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
+# the bias generator on a 200 us supply ramp, about 2 minutes of CPU a corner
+biasstart-slow:
+	@for corner in tt ss_cold ff_hot sf_cold fs_hot; do \
+		signoff sim signoff/long/olivecolumn-ramps.toml biasstart_200us --corner $$corner || exit 1; \
+	done
+
+# each block's shortest bench once at the crossings of signoff/long/crossings.toml, two runs at a time
+# a missed row is printed and the runs go on; only a run without figures fails the target
+crossings: gds
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in cell strongarm phases biasstart biasstart_1us loop settle; do \
+		for corner in ss_cold_high ff_hot_low ff_cold_high ss_fastpass_low ss_fastpass_high ff_slowpass_low ff_slowpass_high; do \
+			echo $$bench $$corner; \
+		done; \
+	done | xargs -L 1 -P 2 sh -c '\
+		log=build/crossings/$$0.$$1.txt; \
+		signoff sim signoff/long/crossings.toml $$0 --corner $$1 -j 1 --out build/crossings/$$0/$$1 > $$log 2>&1; \
+		status=$$?; \
+		cat $$log; \
+		if ! grep -q "^Not a sign-off" $$log || grep -q ", not measured" $$log || { [ $$status -ne 0 ] && ! grep -q ", missed" $$log; }; then \
+			echo "$$0 at $$1 gave no figures, see $$log" > build/crossings/$$0.$$1.failed; \
+		fi; \
+		true'
+	@echo "missed rows:"; grep -h "^row .*, missed" build/crossings/*.txt || echo "none"
+	@if ls build/crossings/*.failed > /dev/null 2>&1; then cat build/crossings/*.failed; exit 1; fi
+
 generate:
 	$(PYTHON) scripts/netlists.py
 	$(PYTHON) scripts/benches.py
-
-plots:
-	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build
