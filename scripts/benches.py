@@ -218,8 +218,9 @@ def harness(title: str, cycles: list[Cycle], metered: bool = False) -> list[str]
         "xabove_load above 0 cparasitic c=10f",
         "",
         "* the op-amp's inner nodes float between windows, so a 1 TOhm shunt gives them a dc path for the",
-        "* operating point; reltol=1e-4 keeps gear from stalling on a time step too small",
-        ".option method=gear klu reltol=1e-4 rshunt=1e12",
+        "* operating point, and itl1=1000 lets it converge at ss_cold, where the delay cells' rc nodes",
+        "* left the matrix singular at the default count; reltol=1e-4 keeps gear from stalling on a time step too small",
+        ".option method=gear klu reltol=1e-4 rshunt=1e12 itl1=1000",
     ]
     if metered:
         lines += ["", "* the op-amp and its bias switch on their own supply", "vdda vdda 0 {vdd}"]

@@ -69,8 +69,9 @@ xvth_decap vth 0 cap_cmim w=18u l=18u
 
 * klu, because the default sparse solver reaches NaN in the operating point at ss_cold
 * a 1 TOhm shunt on every node gives the op-amp's inner nodes, which float while en is low,
-* a dc path; without it the operating point at ss_cold fails
-.option method=gear reltol=1e-4 klu rshunt=1e12
+* a dc path; without it the operating point at ss_cold fails, and with fast passives at -40 C
+* and 1.08 V it also needs itl1=1000
+.option method=gear reltol=1e-4 klu rshunt=1e12 itl1=1000
 
 .control
 save v(vdd) v(clk) v(tm) v(rst) v(rstb) v(az) v(azb) v(en) v(enb) v(xen) v(wen) v(cclk)
