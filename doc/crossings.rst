@@ -93,7 +93,7 @@ limit             at least 0.5 ns  6 to 11 ns      at least 4 ns
 ss_cold_high      1.26             9.38            8.22
 ff_hot_low        0.98             6.72            5.97
 ff_cold_high      0.83             6.37            5.54
-ss_fastpass_low   no figure        no figure       no figure
+ss_fastpass_low   1.33             7.36            6.84
 ss_fastpass_high  0.98             6.56            5.85
 ff_slowpass_low   1.25             9.64            8.41
 ff_slowpass_high  1.10             9.26            7.98
@@ -139,7 +139,7 @@ limit             at most 0.25 count  at most 5 ns  at most 50 mV   at most 0.1 
 ss_cold_high      0.023               3.82          31.8            0.002
 ff_hot_low        0.005               1.38          63.0 missed     0.003
 ff_cold_high      0.004               0.87          29.9            0.007
-ss_fastpass_low   no figure           no figure     no figure       no figure
+ss_fastpass_low   0.004               0.33          19.1            0.042
 ss_fastpass_high  0.004               0.62          23.7            0.005
 ff_slowpass_low   0.013               0.30          39.8            0.0005
 ff_slowpass_high  no figure           no figure     no figure       no figure
@@ -163,11 +163,13 @@ below that level 2.5 ns after en, and moves by 6 mV over the last nanosecond bef
 Runs that stopped
 -----------------
 
-phases and settle at ss_fastpass_low give no figures. The operating point fails (gmin stepping,
-source stepping and the transient operating point), with a singular matrix at the RC node of a
-delay cell in phases (xrst_delay in the phases bench, xsettle_delay in the settle bench). The loop
-bench, which has the charge amplifier, the bias generator and the cells but no phase generator,
-converges at this crossing, as do phases and settle at ss_fastpass_high.
+phases and settle at ss_fastpass_low first gave no figures. The operating point failed (gmin
+stepping, source stepping and the transient operating point), with a singular matrix at the RC node
+of a delay cell in phases (xrst_delay in the phases bench, xsettle_delay in the settle bench), and
+the column bench at ss_cold failed the same way in a whole sign-off run. The transient benches now
+allow the operating point 1000 iterations (``itl1=1000``), and both benches ran through at this
+crossing; their figures in the tables above are from those reruns (``signoff sim
+signoff/long/crossings.toml phases`` and ``settle --corner ss_fastpass_low``).
 
 settle at ff_slowpass_high gives no figures. The transient stops at 1217.57 ns on a time step too
 small at node vcm, 0.6 ns after az opens in the wake after the count-16 read.

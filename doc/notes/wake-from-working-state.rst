@@ -24,8 +24,8 @@ off phase. The phase generator orders the end of the window as follows:
 
 The parking switches are gone, the output load's cut moved to its source side so that out never
 shares charge with a drain node left at vss, and the load went from 360 to 320 uA to pay for the
-longer window (supply 376 uA at tt, power bench). The wake excursion is now 13 to 43 mV and the
-count-0 shift after a count-16 read 0.005 count or less at all five corners.
+longer window (supply 376 uA at tt, power bench). On the schematic the wake excursion is now 13 to
+43 mV and the count-0 shift after a count-16 read 0.005 count or less at all five corners.
 
 Attempts
 --------
@@ -74,6 +74,15 @@ Attempts
      - 13.5 to 43 mV over the five corners
      - 0.005 or less
      - kept
+   * - d5 parked at vss and d1 at vdd between windows, so o1 and o2 stop drifting
+     - 110 to 130 mV at tt, 135 to 190 mV at ff_hot
+     - 0.007
+     - both mirrors came back from the rails at wake; dropped
 
-What is left at ff_hot (43 mV) comes from the diode nodes d1 and d5, which drift toward the rails
-while the bias is off (d5 reaches 0.04 V at ff_hot) and take 2 to 3 ns to come back at wake.
+What is left comes from the diode nodes d1 and d5, which drift toward the rails while the bias is
+off (d5 reaches 0.04 V at ff_hot) and take 2 to 3 ns to come back at wake, and from o2, which sags
+with them, so the output device starts strong and out rises. On the schematic ff_hot gives 43 mV;
+with the drawn op-amp extracted, whose wiring and junctions load o2 and d5, the settle bench gives
+75.6 mV at ff_hot and 20 to 46 mV at the other corners (``signoff run signoff/olivecolumn.toml``),
+so the row wake_excursion stands in signoff/pending at ff_hot. The count history that the residue
+could carry stays below 0.03 count at every corner on the extracted op-amp.
