@@ -162,9 +162,10 @@ work they led to.
    * - C3
      - Offset margin 2.3 mV at tt, from one-sided injection of the az switch and the op-amp's own
        offset.
-     - Fixed by the new end of window: without the parking switches the mean fell to -1.5 mV and
-       sigma to 1.4 mV (offset bench, 8 samples, schematic). A half-size dummy switch on col
-       overcorrected to +3.6 mV and was not kept.
+     - Fixed by the new end of window, without the parking switches: mean -2.5 mV and sigma
+       2.75 mV, so mean and three sigma lie within -10.7 to 5.8 mV (offset bench, 30 samples,
+       schematic), and -8.8 to 7.9 mV with the op-amp extracted. A half-size dummy switch on col,
+       tried on the first six samples, moved the mean from -1.5 to +3.6 mV and was not kept.
      - offset row, 30 samples, on the extracted op-amp
    * - C4
      - The start-up row was measured against whatever final current the run reached.
