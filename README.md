@@ -63,8 +63,9 @@ tt on the schematic (``signoff sim signoff/olivecolumn.toml phases --corner tt -
 
 The bias is thus on for about 67 ns of each 100 ns cycle at tt (63 ns at ff_hot, 71 ns at
 ss_cold), not the 50% duty at which the specification states the supply current; the supply row is
-met at this longer duty. Row inputs must be held until 5 ns after clk falls, and the plates drop
-at the later of that and the end of the hold.
+met at this longer duty. A plate drops when its row input falls or when the hold ends, whichever
+comes first, so row inputs must be held until 5 ns after clk falls, which keeps vout still for at
+least 4 ns after cclk rises.
 
 ## Results
 
