@@ -22,3 +22,13 @@ column samples 2 and 7, offset samples 3 and 15, settle at ss_cold, power at tt)
 The loop bench, an AC run, keeps the sparse solver with the shunt, which converges at every
 corner without ngspice's transient fallback. The shunt draws 1 pA a volt, far below every current
 that it measures.
+
+Once the op-amp stopped parking its inner nodes, o1, o2 and the bias lines float between windows,
+and the phases bench's operating point at ss_cold failed again. The transient benches now run with
+the 1 TOhm shunt beside KLU as well. In a whole sign-off run the column bench at ss_cold then
+stopped in its operating point with a singular matrix at a delay cell's rc node, as did the phases
+and settle benches at ss with fast passives, -40 C and 1.08 V (make crossings). Allowing the
+operating point 1000 iterations (``itl1=1000``) lets all of them converge; without the shunt, or
+with the sparse solver, the column at ss_cold still failed (column deck at ss_cold, extracted
+op-amp, rerun with each option). The settle bench at ff with slow passives, 85 C and 1.32 V still
+stops on a time step too small at vcm 0.6 ns after az opens, and stands in signoff/pending.
