@@ -150,8 +150,10 @@ work they led to.
    * - C1
      - Every wake kicked out by 250 to 370 mV, because o1 and o2 were parked on out at vcm, far
        above their working levels; at ff_hot the residue followed the previous count.
-     - Fixed. The op-amp returns out to vcm and settles before en falls, so it wakes from its
-       working state (doc/notes/wake-from-working-state.rst).
+     - Fixed at the cause. The op-amp returns out to vcm and settles before en falls, so it wakes
+       from its working state (doc/notes/wake-from-working-state.rst). A smaller kick from the
+       diode nodes remains: 75.6 mV at ff_hot on the extracted op-amp against the 50 mV row,
+       listed in signoff/pending.
      - settle bench, rows wake_excursion (50 mV), autozero_history and wake at every corner
    * - C2
      - The count ramp read count k after count k-1, so a residue that follows the previous count

@@ -37,7 +37,7 @@ xs10   s10 en vss vss sg13_lv_nmos w=30u l=0.13u ng=3 ; cut on the source side, 
 xm10   out vbn s10 vss sg13_lv_nmos w=80u l=1u ng=16 ; 320 uA load, 16 fingers of the diode
 
 * nested miller compensation
-xcm1   c1 out cap_cmim w=20u l=20u                   ; 0.6 pF, 4 beta gm1/gm3 of the load
+xcm1   c1 out cap_cmim w=20u l=20u                   ; 0.6 pF, with the long pair's gm1 the unity-gain crossover sits near 70 MHz at tt; slew is i_tail/cm1
 xrm1   c1 o1 vss rppd w=0.5u l=2u                    ; nulling resistor
 xcm2   c2 out cap_cmim w=17.5u l=17.5u               ; 0.46 pF, 2 gm2/gm3 of the load
 xrm2   c2 o2 vss rppd w=0.5u l=3u                    ; nulling resistor, sets the unity-gain margin
