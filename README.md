@@ -131,8 +131,9 @@ whose results are recorded: `make crossings` (doc/crossings.rst) and `make biass
 200 us supply ramp, doc/notes/biasgen-startup.rst).
 
 In the last CI run, on a clean clone with an empty HOME on an 8-core machine, `.ci/run` took
-30 min 50 s (234 CPU minutes), half a minute over the 30 minutes that CI aims at; the column bench
-at tt, with the extracted op-amp, took 12 min 32 s of one core. The column bench is most of the
+28 min 48 s (220 CPU minutes), within the 30 minutes that CI aims at but close to them (an earlier
+run took 30 min 50 s); the column bench at tt, with the extracted op-amp, took 11 min 27 s of one
+core. The column bench is most of the
 time: 15 runs (five corners and ten mismatch samples) with reltol at 1e-4, which nearly doubles
 its run time against ngspice's default and gave the same figures in a run at tt.
 
