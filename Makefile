@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: column test pytest gds signoff biasstart-slow crossings generate clean
+.PHONY: column test pytest gds signoff model model-corners model-records sequencer seqflow biasstart-slow crossings generate clean
 
 # the whole column at tt: its levels, errors, step and linearity
 column:
@@ -47,6 +47,33 @@ crossings: gds
 		true'
 	@echo "missed rows:"; grep -h "^row .*, missed" build/crossings/*.txt || echo "none"
 	@if ls build/crossings/*.failed > /dev/null 2>&1; then cat build/crossings/*.failed; exit 1; fi
+
+# block runs, the model and the sequencer-driven transistor column at tt, about 7 minutes of CPU
+model: gds
+	signoff sim signoff/olivecolumn.toml model --corner tt --out build/model
+
+# the same at the four other corners, two at a time; every corner's figures are printed, misses too
+model-corners: gds
+	@mkdir -p build/model-corners
+	@for corner in ss_cold ff_hot sf_cold fs_hot; do echo $$corner; done | xargs -P 2 -I CORNER sh -c '\
+		signoff sim signoff/olivecolumn.toml model --corner CORNER -j 1 --out build/model-corners > build/model-corners/CORNER.txt 2>&1; \
+		cat build/model-corners/CORNER.txt'
+	@grep -h "^row" build/model-corners/*.txt
+
+# every weight pattern, 100000 seeded random pairs and the supply sweep, on the model with the
+# parameters of the last `make model`
+model-records:
+	@test -f build/model/spec/model/tt/model_params.svh || { echo "run make model first"; exit 1; }
+	iverilog -g2012 -Wall -I build/model/spec/model/tt -o build/model/records.vvp \
+		model/olivecolumn_cells.sv model/olivecolumn.sv tb/model_records.sv
+	vvp -n build/model/records.vvp +patterns +random +seed=1 +pairs=100000 +supply
+
+# the sequencer's Icarus benches and its flow
+sequencer:
+	$(PYTHON) scripts/seqbench.py
+
+seqflow:
+	$(PYTHON) scripts/seqflow.py
 
 generate:
 	$(PYTHON) scripts/netlists.py

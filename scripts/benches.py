@@ -1,4 +1,5 @@
-"""Types out the column's transient benches (tb/column.sp, offset.sp, settle.sp, power.sp) from their read sequences."""
+"""Types out the column's transient benches (tb/column.sp, offset.sp, settle.sp, power.sp, offcur.sp and
+model/column.sp) from their read sequences."""
 
 import sys
 from dataclasses import dataclass, field
@@ -347,6 +348,7 @@ def power_deck() -> str:
         f"meas tran idd avg i(vdd) from={begin[2]:g}n to={begin[-1]:g}n",
         "let idd_ua = -1e6*idd",
         'echo "idd_ua = $&idd_ua"',
+        "wrdata power.data i(vdd)",
         ".endc",
         ".end",
         "",
@@ -392,12 +394,95 @@ def offcur_deck() -> str:
     return "\n".join(lines)
 
 
+def model_column_deck() -> str:
+    """The transistor column with the sequencer's RTL in d_cosim, thresholds from the model bench's params.spice."""
+    rows = range(ROWS)
+    lines = [
+        "model transistor run: the test sequencer drives the column through d_cosim",
+        NOTE,
+        "",
+        ".include header.spice",
+        ".include cells.spice",
+        ".include params.spice",
+        ".include spice/chargeamp.spice",
+        ".include spice/olivecolumn.spice",
+        "",
+        "* supply, vcm from the SoC through 1 kOhm",
+        "vdd vdd 0 {vdd}",
+        "vcm_source vcm_source 0 {0.75*vdd}",
+        "rcm vcm_source vcm 1k",
+        "",
+        "* tester: read clock, reset and start",
+        f"vclk_source clk_source 0 pulse(0 {{vdd}} 5n {EDGE_NS:g}n {EDGE_NS:g}n {HIGH_NS - EDGE_NS:g}n {PERIOD_NS:g}n)",
+        "rclk clk_source clk 1k",
+        "xclk_wire clk 0 cparasitic c=10f",
+        "vreset reset_n 0 pwl(0 {vdd} 1n {vdd} 1.3n 0 20n 0 20.3n {vdd})",
+        "vstart start 0 pwl(0 0 30n 0 30.3n {vdd})",
+        "",
+        "* tester threshold of each count, set 10 ns before its read window, through the tester's impedance",
+    ]
+    steps = []
+    for count in range(ROWS + 1):
+        at = 5 + (count + 2) * PERIOD_NS - 10
+        steps.append(f"+ {at:g}n {{th{max(count - 1, 0)}}} {at + EDGE_NS:g}n {{th{count}}}")
+    steps[-1] += ")"
+    lines += ["vth_source vth_source 0 pwl(0 {th0}"] + steps + ["rth vth_source vth 1k", ""]
+
+    driven = ["tm", "d"] + [f"x{row}" for row in rows] + [f"wl{row}" for row in rows]
+    tester = [f"count{bit}" for bit in reversed(range(5))] + ["result", "result_valid"] \
+        + [f"result_count{bit}" for bit in reversed(range(5))] + ["done"]
+    ports = ["tm", "d"] + [f"x{row}" for row in reversed(rows)] + [f"wl{row}" for row in reversed(rows)] + tester
+    logic = [f"{port}_logic" for port in ports]
+    lines += [
+        "* sequencer from its RTL, compiled by Icarus; vectors go MSB first, inputs then outputs",
+        '.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=0.2n',
+        ".model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p",
+        ".model to_level dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n",
+        "aclk_logic [clk reset_n start above] [clk_logic reset_n_logic start_logic above_logic] to_logic",
+        "asequencer [clk_logic reset_n_logic start_logic above_logic]",
+        "+ [" + " ".join(logic[:18]),
+        "+ " + " ".join(logic[18:34]),
+        "+ " + " ".join(logic[34:]) + "] sequencer",
+        "",
+        "* column inputs through 1 kOhm drivers into 10 fF of wire",
+    ]
+    for name in driven:
+        lines += [f"a{name}_level [{name}_logic] [{name}_drive] to_level",
+                  f"r{name} {name}_drive {name} 1k",
+                  f"x{name}_wire {name} 0 cparasitic c=10f"]
+    lines += ["", "* results to the tester",
+              "aresults [" + " ".join(f"{name}_logic" for name in tester) + "]",
+              "+ [" + " ".join(tester) + "] to_level", ""]
+    inputs = " ".join(f"x{row}" for row in rows)
+    words = " ".join(f"wl{row}" for row in rows)
+    saved = "v(vout) v(above) v(clk) v(result) v(result_valid) " \
+        + " ".join(f"v(result_count{bit})" for bit in reversed(range(5))) + " v(xdut.en)"
+    lines += [
+        "* column, with the next stage's 0.5 pF on vout",
+        f"xdut clk tm d vcm vth vout above {inputs} {words} vdd 0 olivecolumn",
+        "xload vout 0 cap_cmim w=18u l=18u",
+        "xabove_load above 0 cparasitic c=10f",
+        "",
+        "* as in the column bench: a 1 TOhm shunt for the floating inner nodes, more iterations at ss_cold",
+        ".option method=gear klu reltol=1e-4 rshunt=1e12 itl1=1000",
+        ".control",
+        f"save {saved}",
+        f"tran 0.5n {5 + (ROWS + 4) * PERIOD_NS - 20:g}n",
+        f"wrdata column.data {saved}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def main() -> None:
     (ROOT / "tb" / "column.sp").write_text(column_deck())
     (ROOT / "tb" / "offset.sp").write_text(offset_deck())
     (ROOT / "tb" / "settle.sp").write_text(settle_deck())
     (ROOT / "tb" / "power.sp").write_text(power_deck())
     (ROOT / "tb" / "offcur.sp").write_text(offcur_deck())
+    (ROOT / "tb" / "model" / "column.sp").write_text(model_column_deck())
 
 
 if __name__ == "__main__":

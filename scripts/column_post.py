@@ -60,6 +60,11 @@ def figures(levels: list[float], bits: list[float], cycles: list[benches.Cycle],
     step = -slope
     residual = ramp_levels - (intercept + slope * counts)
 
+    # level error that a tester's thresholds, placed from the count-0 crossing with the nominal step, must absorb
+    nominal = vdd / 40
+    zero = ramp_levels[counts == 0].mean()
+    test_level = np.abs((zero - ramp_levels) / nominal - counts).max()
+
     errors = {"readback": 0, "mixed": 0, "ramp": 0, "test": 0}
     for cycle, level, bit in zip(cycles, levels, bits):
         if cycle.kind in ("readback", "mixed", "ramp"):
@@ -79,6 +84,7 @@ def figures(levels: list[float], bits: list[float], cycles: list[benches.Cycle],
         "test_errors": errors["test"],
         "step_mv": 1e3 * step,
         "inl_count": float(np.max(np.abs(residual)) / step),
+        "test_level_count": float(test_level),
         "zero_level_v": float(intercept),
     }
 

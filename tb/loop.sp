@@ -80,6 +80,7 @@ echo "pm_deg = $&pm_deg"
 echo "pm_last_deg = $&pm_last_deg"
 echo "gm_db = $&gm_db"
 echo "ugf_mhz = $&ugf_mhz"
+wrdata loop.data gain_db phase_deg
 
 * auto-zero phase, unity gain through the az switch
 alterparam closed=1

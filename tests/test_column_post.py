@@ -156,3 +156,21 @@ def test_whole_file_gives_figures(tmp_path):
                             capture_output=True, text=True, check=True)
     assert "errors = 0" in result.stdout
     assert "step_mv = 30" in result.stdout
+
+
+def test_test_level_follows_the_count_zero_crossing_and_nominal_step():
+    # a step 2% short of vdd/40 leaves 16 * 0.02 count at count 16; a common shift leaves nothing
+    cycles = benches.column_cycles()
+    levels = [level + 0.011 for level in ideal_levels(cycles, step=0.98 * STEP)]
+    result = column_post.figures(levels, ideal_bits(cycles, levels), cycles, VDD)
+    assert result["test_level_count"] == pytest.approx(16 * 0.02, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [(4, 13), (13, 4)])
+def test_test_level_takes_the_larger_miss_in_either_order(order):
+    cycles = benches.column_cycles()
+    levels = ideal_levels(cycles)
+    levels[ramp_index(cycles, order[0])] += 0.003
+    levels[ramp_index(cycles, order[1])] -= 0.006
+    result = column_post.figures(levels, ideal_bits(cycles, levels), cycles, VDD)
+    assert result["test_level_count"] == pytest.approx(0.006 / STEP, rel=1e-9)
