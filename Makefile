@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: column test pytest gds signoff model model-corners model-records sequencer seqflow biasstart-slow crossings generate clean
+.PHONY: column test pytest gds signoff model model-corners model-records sequencer seqflow datasheet biasstart-slow crossings generate clean
 
 # the whole column at tt: its levels, errors, step and linearity
 column:
@@ -52,13 +52,17 @@ crossings: gds
 model: gds
 	signoff sim signoff/olivecolumn.toml model --corner tt --out build/model
 
-# the same at the four other corners, two at a time; every corner's figures are printed, misses too
+# the same at the four other corners, one core each; every corner's figures are printed, misses
+# too, and a run that gives no figure fails the target
 model-corners: gds
-	@mkdir -p build/model-corners
-	@for corner in ss_cold ff_hot sf_cold fs_hot; do echo $$corner; done | xargs -P 2 -I CORNER sh -c '\
-		signoff sim signoff/olivecolumn.toml model --corner CORNER -j 1 --out build/model-corners > build/model-corners/CORNER.txt 2>&1; \
-		cat build/model-corners/CORNER.txt'
+	@rm -rf build/model-corners && mkdir -p build/model-corners
+	@for corner in ss_cold ff_hot sf_cold fs_hot; do echo $$corner; done | xargs -P 4 -I CORNER sh -c '\
+		signoff sim signoff/olivecolumn.toml model --corner CORNER -j 1 --out build/model-corners/CORNER \
+			> build/model-corners/CORNER.txt 2>&1; cat build/model-corners/CORNER.txt'
 	@grep -h "^row" build/model-corners/*.txt
+	@for corner in ss_cold ff_hot sf_cold fs_hot; do \
+		grep -q "^row model, m.* at $$corner" build/model-corners/$$corner.txt || { echo "model at $$corner gave no figure"; exit 1; }; \
+	done
 
 # every weight pattern, 100000 seeded random pairs and the supply sweep, on the model with the
 # parameters of the last `make model`
@@ -74,6 +78,13 @@ sequencer:
 
 seqflow:
 	$(PYTHON) scripts/seqflow.py
+
+# plots of the datasheet from the model run and the loop, power and noise benches at tt; needs matplotlib
+datasheet: model
+	signoff sim signoff/olivecolumn.toml loop --corner tt --out build/datasheet
+	signoff sim signoff/olivecolumn.toml power --corner tt --out build/datasheet
+	signoff sim signoff/long/datasheet.toml noise --corner tt --out build/datasheet
+	$(PYTHON) scripts/datasheet_plots.py build/model/spec/model/tt build/datasheet doc/datasheet
 
 generate:
 	$(PYTHON) scripts/netlists.py

@@ -126,11 +126,16 @@ shortest bench that shows it.
      - Production test. The comparator reads vout directly, so output offset and comparator
        offset share the half-count window, and about 5% of columns within every budget would
        return wrong bits at half-count thresholds.
-     - Still open. The column bench places its thresholds from vcm and the ideal step, without
-       mismatch. Thresholds relative to a measured count-0 crossing, a three-sigma budget for the
-       comparator's offset change over its input range, and test bits judged in the mismatch
-       samples come with the sequencer.
-     - listed in signoff/pending (test_thresholds)
+     - Fixed in the test procedure. The tester finds the count-0 crossing and places every
+       threshold from it with the nominal step vdd/40, so the output offset and the comparator's
+       offset at the count-0 level drop out. What remains is split within half a count at 1.08 V
+       (13.5 mV): the column's level error against that ladder at most 0.14 count (3.8 mV), and
+       the comparator's offset change from 0.75 vdd to each lower level at most 9.5 mV at three
+       sigma (8.4 mV at 0.35 vdd at tt, 30 samples). The datasheet gives the procedure.
+     - column bench, rows test_level (every corner) and test_level_mismatch (10 samples);
+       strongarm_offset bench, rows comparator_shift_035 to comparator_shift_065 (30 samples);
+       model bench, row sequencer_column (the sequencer's RTL driving the transistor column at
+       thresholds half a count either side of every count)
 
 Review of the landed column
 ---------------------------

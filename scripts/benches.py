@@ -63,12 +63,14 @@ def column_cycles() -> list[Cycle]:
     for count in ramp_order():
         cycles.append(Cycle(inputs=thermometer(count), expect=count, kind="ramp"))
 
-    # test-mode bits at thresholds half a count either side of counts 0 and 16, in counts below vcm
+    # test-mode bits at thresholds half a count either side of counts 0 and 16, in counts below vcm;
+    # the readback of a cell that holds 0 reads count 0 and takes the second count-0 bit
     first_zero = next(cycle for cycle in cycles if cycle.kind == "ramp" and cycle.expect == 0)
     first_full = next(cycle for cycle in cycles if cycle.kind == "ramp" and cycle.expect == ROWS)
+    empty_read = next(cycle for cycle in cycles if cycle.kind == "readback" and cycle.expect == 0)
     first_zero.test, first_zero.threshold = True, -0.5
     first_full.test, first_full.threshold = True, ROWS + 0.5
-    cycles.append(Cycle(inputs=0, expect=0, kind="test", test=True, threshold=0.5))
+    empty_read.test, empty_read.threshold = True, 0.5
     cycles.append(Cycle(inputs=thermometer(ROWS), expect=ROWS, kind="test", test=True, threshold=ROWS - 0.5))
     return cycles
 

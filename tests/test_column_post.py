@@ -78,7 +78,7 @@ def test_half_the_step_is_caught():
 def test_wrong_readback_counts_once():
     cycles = benches.column_cycles()
     levels = ideal_levels(cycles)
-    first = next(k for k, cycle in enumerate(cycles) if cycle.kind == "readback" and cycle.expect == 0)
+    first = next(k for k, cycle in enumerate(cycles) if cycle.kind == "readback" and cycle.expect == 0 and not cycle.test)
     levels[first] -= STEP
     result = column_post.figures(levels, ideal_bits(cycles, levels), cycles, VDD)
     assert result["readback_errors"] == 1

@@ -61,7 +61,7 @@ xunit15 col plate15 cap_cmim w={cu_w} l={cu_l}
 
 * loads: column wire, comparator, vout wire and the next stage's 0.5 pF
 xcol_wire col 0 cparasitic c=25f
-xcomparator vout vcm 0 above vdd 0 strongarm
+xcomparator vout vcm cclk above vdd 0 strongarm
 xvout_wire vout 0 cparasitic c=30f
 xload vout 0 cap_cmim w=18u l=18u
 

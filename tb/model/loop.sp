@@ -51,7 +51,9 @@ xload out 0 cap_cmim w=18u l=18u
 rdc out col 1e9
 .nodeset v(out)={0.75*vdd} v(drive)={0.75*vdd} v(col)={0.75*vdd}
 
-.option method=gear reltol=1e-4
+* the 1 TOhm node shunt of the transient benches; without it the operating point at ss_cold
+* settled with out at the rail and col 0.1 V below vcm
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 alter vprobe ac = 1
 alter iprobe ac = 0
