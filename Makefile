@@ -81,9 +81,9 @@ seqflow:
 
 # plots of the datasheet from the model run and the loop, power and noise benches at tt; needs matplotlib
 datasheet: model
-	signoff sim signoff/olivecolumn.toml loop --corner tt --out build/datasheet
-	signoff sim signoff/olivecolumn.toml power --corner tt --out build/datasheet
-	signoff sim signoff/long/datasheet.toml noise --corner tt --out build/datasheet
+	signoff sim signoff/olivecolumn.toml loop --corner tt --out build/datasheet/loop
+	signoff sim signoff/olivecolumn.toml power --corner tt --out build/datasheet/power
+	signoff sim signoff/long/datasheet.toml noise --corner tt --out build/datasheet/noise
 	$(PYTHON) scripts/datasheet_plots.py build/model/spec/model/tt build/datasheet doc/datasheet
 
 generate:

@@ -152,7 +152,7 @@ gain_margin_autozero at ff_cold_high (bench loop) is 5.62 dB against at least 6 
 auto-zero loop gain crosses 0 dB at 103 MHz with 70 deg of phase margin and then lies on a shelf
 between -5.2 and -5.8 dB from 240 to 400 MHz. Its phase passes -180 deg on that shelf, at
 354 MHz. This is the shelf of the mirror poles described in the note "Gain peak past the
-crossover".
+crossover", whose last section records three attempts on the inner Miller loop, none kept.
 
 wake_excursion at ff_hot_low (bench settle) is 63.0 mV against at most 50 mV. In the wake after
 the count-16 read, vout jumps 63 mV above its later level 0.5 ns after en rises, while the
@@ -172,7 +172,11 @@ crossing; their figures in the tables above are from those reruns (``signoff sim
 signoff/long/crossings.toml phases`` and ``settle --corner ss_fastpass_low``).
 
 settle at ff_slowpass_high gives no figures. The transient stops at 1217.57 ns on a time step too
-small at node vcm, 0.6 ns after az opens in the wake after the count-16 read.
+small at node vcm, 0.6 ns after az opens in the wake after the count-16 read. The same deck, run
+again with one solver setting changed at a time (rshunt 1e11, reltol 1e-3, trtol 1 or gmin 1e-11),
+runs through every time, with settle 0.005 to 0.020 count, wake_excursion 43.7 to 44.4 mV and
+autozero_history 0.002 to 0.004 count, all met, so the stop is numerical. CI's benches keep their
+setting.
 
 Wake waveforms
 --------------

@@ -202,3 +202,50 @@ work they led to.
        crossing; a longer nulling resistor made it oscillate at 650 MHz.
      - Fixed. Longer input pair and short second-stage mirror (doc/notes/gain-margin.rst).
      - loop bench, gain_margin and last-crossing rows; opamp_loop on the extracted op-amp
+   * - C10
+     - With the column's real loads on en and enb the pair crossed up to 0.15 ns apart at
+       ss_cold, against the 0.03 ns that xenb's sizing assumed with equal loads, and no row held
+       it.
+     - Kept. The column benches run the real phase generator into the real loads, so the charge
+       that the skew injects is inside the offset, settle and autozero_history rows, all met. The
+       phases bench's pair_skew_ns, the largest gap at vdd/2 over the rst, az and en pairs, reads
+       0.037 to 0.094 ns over the five corners, and a row now holds it within 0.2 ns.
+     - phases bench, row pair_skew at every corner
+
+Review of the test sequencer
+----------------------------
+
+The sequencer's RTL, its Icarus benches and the flow's timing reports were read against the pin
+table and the read cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - S1
+     - The row inputs change a few hundred picoseconds after a falling edge twice in a run, inside
+       the 5 ns hold after clk falls.
+     - No fix needed. They rise in the dummy read's hold, when every cell has just been cleared,
+       so no plate moves, and fall after the last read, whose result was taken with tm low. The
+       datasheet states both.
+     - sequencer_column row (transistor column); seqbench checks the hold on every read whose
+       result is returned
+   * - S2
+     - The sequencer takes above on the falling edge that also starts the next decision, so its
+       hold margin is the column's delay from clk falling to above changing.
+     - That delay is cclk's gates plus the comparator's resolve time. In the model bench's
+       transistor runs above moved 0.94, 1.48 and 0.69 ns after clk fell at the earliest (tt,
+       ss_cold, ff_hot). The flow first assumed 1 ns; it now times the path with a minimum input
+       delay of 0.5 ns at its fast corner, and the worst hold slack stays 0.129 ns, on a word
+       line.
+     - sequencer_hold row; sequencer_column row
+   * - S3
+     - Writing count k's pattern in a single word-line pulse leaves the zeros of the pattern to a
+       clear at the start, so a cell that turned to 1 on its own would not be rewritten.
+     - Kept. Such a cell reads as one count too many at every later read, which the half-count
+       thresholds catch.
+     - seqbench (pattern after every write); sequencer_column row

@@ -50,11 +50,10 @@ def transfer(run: Path, out: Path) -> None:
     left.legend(fontsize=8)
     left.grid(alpha=0.3)
     right.plot(counts, inl, "o-")
-    right.axhline(0.3, color="red", lw=0.8)
-    right.axhline(-0.3, color="red", lw=0.8)
     right.set_xlabel("count")
     right.set_ylabel("deviation from best fit (count)")
-    right.set_ylim(-0.35, 0.35)
+    right.set_title("limit 0.3 count", fontsize=9)
+    right.set_ylim(-0.02, 0.02)
     right.grid(alpha=0.3)
     save(figure, out / "transfer.png")
 
@@ -121,8 +120,8 @@ def main() -> int:
     out.mkdir(parents=True, exist_ok=True)
     transfer(model_run, out)
     settling(model_run, out)
-    loop(runs / "spec" / "loop" / "tt", out)
-    supply(runs / "spec" / "power" / "tt", out)
+    loop(runs / "loop" / "spec" / "loop" / "tt", out)
+    supply(runs / "power" / "spec" / "power" / "tt", out)
     return 0
 
 

@@ -1,5 +1,4 @@
-"""Model bench: block runs give the real-number model its parameters, then the model and the
-transistor column, both driven by the test sequencer, read counts 0 to 16."""
+"""Model bench: the real-number model's parameters from block runs, and the model against the transistor column."""
 
 import math
 import os

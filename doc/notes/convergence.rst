@@ -32,3 +32,8 @@ operating point 1000 iterations (``itl1=1000``) lets all of them converge; witho
 with the sparse solver, the column at ss_cold still failed (column deck at ss_cold, extracted
 op-amp, rerun with each option). The settle bench at ff with slow passives, 85 C and 1.32 V still
 stops on a time step too small at vcm 0.6 ns after az opens, and stands in signoff/pending.
+
+The model bench's charge-amplifier block run first tied the comparator's clock to ground, and its
+operating point at ss_cold failed with a singular matrix at the settle delay's rc node, with the
+column's options. With the comparator clocked by cclk, as in the column, it converges at every
+corner. A 10 GOhm shunt in place of the 1 TOhm one also converged, and was not kept.

@@ -13,8 +13,10 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # comparator bit
+# above moved 0.69 ns after clk fell at the earliest in the model bench's run at ff_hot, 1.32 V and
+# 85 C, so 0.5 ns stands for the faster fast corner at -40 C
 set_input_delay -clock clk -clock_fall -max 6.0 [get_ports above]
-set_input_delay -clock clk -clock_fall -min 1.0 [get_ports above]
+set_input_delay -clock clk -clock_fall -min 0.5 [get_ports above]
 
 # start and rst_n are taken to change within 10 ns after clk rises, half a period away from
 # the falling edge at which the registers act. This also times recovery and removal.

@@ -1,0 +1,567 @@
+olivecolumn datasheet
+=====================
+
+olivecolumn is one column of a charge-domain compute-in-memory array for IHP SG13G2 (sg13_lv
+devices, 1.08 to 1.32 V, -40 to 85 C). Sixteen 6T latches hold one weight bit each. In every
+100 ns read cycle each cell whose weight and row input are both 1 drives the bottom plate of its
+unit MIM capacitor Cu to vdd, and a switched-capacitor charge amplifier with a feedback capacitor
+of forty units turns the summed charge into an output step of vdd/40 per count, 30 mV at 1.2 V.
+
+The amplifier's three-stage nested-Miller op-amp runs on dynamic switching bias. Its current paths
+are cut between read windows while its bias lines hold their voltage, and it is auto-zeroed in
+unity gain at the start of every window. A StrongARM comparator gives a production tester one
+bit per read against a threshold that the tester supplies, and a synthesisable test sequencer
+(rtl/sequencer.sv) writes and reads the count ramp that the test needs.
+
+.. code-block:: text
+
+    x[15:0] ──► row NAND2 ──xb[i]──┐                  vcm ──┐
+    wl[15:0] ─► AND wen ────wl[i]──┤                        │ rst
+    d ───────► write driver bl/blb─┤                  ┌─────┴─────┐  Cf = 40 Cu
+                       ┌───────────┴────┐             │           ├──||──┬──────┐
+                       │ 16 x cim_cell  ├────col──────┤ az        │      │      │
+                       │ 6T + NOR2 + Cu │             └───────────┘      │      │
+                       └────────────────┘      col ─► inn ┌────────┐     │      │
+    clk ─► phases ─ rst az en xen wen cclk     vcm ─► inp │ opamp  ├─────┴─ vout ──► (0.5 pF)
+    tm ──┘                                                │ + DSB  │            │
+           biasgen (constant-gm) ── iref leg ────────────►│ en     │            ▼
+                                                          └────────┘     strongarm ◄── vth
+                                                                              └──► above
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Kind
+     - Use
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - clk
+     - in
+     - 10 MHz read clock, 50% duty; high is the read window
+   * - x0 to x15
+     - in
+     - row inputs, stable from 2 ns before clk rises until 5 ns after it falls
+   * - wl0 to wl15
+     - in
+     - word lines; a pulse writes only inside the internal write window, which opens once the
+       plates are down after the decision hold and closes when clk rises
+   * - d
+     - in
+     - write data, stable through the word-line pulse
+   * - tm
+     - in
+     - test mode, sampled on clk's rising edge
+   * - vcm
+     - analog in
+     - reset and virtual-ground reference, 0.75 vdd, source impedance up to 1 kOhm
+   * - vth
+     - analog in
+     - tester threshold, decoupled on chip like vout
+   * - vout
+     - analog out
+     - output, valid from 40 ns after clk rises until clk falls, load up to 0.5 pF
+   * - above
+     - out
+     - 1 when vout was above vth at the last test-mode decision, held until the next one
+
+Transfer
+--------
+
+At the end of the read window the output is
+
+.. math::
+
+   v_{out} = v_{cm} + V_{os} - N \, v_{dd} \, \frac{C_u}{C_f} \, \frac{1}{1 + 1/T_0}
+
+with N the number of cells whose weight and row input are both 1, Vos the offset that the
+auto-zero phase leaves (the op-amp's own offset and the auto-zero switch's charge, not multiplied
+by the noise gain) and T0 the amplify-phase loop gain at low frequency. vout runs from 0.75 vdd at
+count 0 down to 0.35 vdd at count 16.
+
+Read cycle
+----------
+
+The phase generator launches each edge from the one before it, so the order holds at every corner;
+the auto-zero interval is its one timed delay. Times are from the phases bench at tt on the
+schematic (``signoff sim signoff/olivecolumn.toml phases --corner tt --schematic``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 80 20
+
+   * - Event
+     - tt
+   * - clk rises; the write window closes, then rst opens
+     - 0 ns
+   * - en rises; the op-amp wakes in unity gain through az
+     - about 1 ns
+   * - az opens 8 ns after en (rppd and cap_cmim delay, 6.4 to 10.3 ns over the corners); xen
+       rises and the plates step
+     - 9 to 10 ns
+   * - vout is valid, 40 ns after en
+     - 41 ns
+   * - clk falls; cclk rises in test mode and the comparator decides on vout
+     - 50 ns
+   * - xen falls at the end of the decision hold, 7.1 ns after cclk (5.6 ns at ff_hot); the
+       op-amp takes the charge back and out returns to vcm; the write window opens
+     - 57 ns
+   * - az closes after the return delay
+     - about 64 ns
+   * - en falls after the unity-gain settling, then rst closes
+     - about 68 ns
+
+The bias is thus on for about 67 ns of each 100 ns cycle at tt (63 ns at ff_hot, 71 ns at
+ss_cold), not the 50% duty at which the specification states the supply current; the supply
+current below is met at this longer duty. A plate drops when its row input falls or when the hold
+ends, whichever comes first, so row inputs must be held until 5 ns after clk falls, which keeps
+vout still for at least 4 ns after cclk rises. After power-up, or after clk has stopped for more
+than 10 us, the held bias lines have leaked away and the first read must be discarded.
+
+Test mode and the sequencer
+---------------------------
+
+In test mode the comparator clock cclk rises with each falling edge of clk, and above holds the
+decision until the next one. The test sequencer drives the column in test mode. Every register of
+the sequencer acts on clk's falling edge, where the write window of the column has not opened yet
+and the comparator's bit of the read before is still held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Port
+     - Dir
+     - Use
+   * - clk
+     - in
+     - the column's read clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - start
+     - in
+     - starts a run when sampled high while idle; a new run needs start low first
+   * - above
+     - in
+     - the column's comparator bit
+   * - tm, d, x[15:0], wl[15:0]
+     - out
+     - to the column's pins of the same names
+   * - count[4:0]
+     - out
+     - the count whose pattern the cells hold, read in the next read window
+   * - result, result_valid, result_count[4:0]
+     - out
+     - the bit of count result_count, valid for one cycle while result_valid is high
+   * - done
+     - out
+     - high once the bit of count 16 is out, until the next run
+
+A run takes 20 cycles. On the falling edge that takes start, the sequencer raises tm and every
+word line with d at 0, so the next write window clears all sixteen cells, and the read window that
+follows is a dummy read whose bit is discarded. From the next falling edge on, all row inputs stay
+high, and count k (0 to 16) is written as the thermometer pattern of k ones (word lines 0 to k-1
+with d at 1; the zeros stay from the clear) in one write window and read in the next read window.
+Its bit is taken on the falling edge a cycle later and presented as result, with result_count set
+to k. tm falls after the read of count 16, and done rises with count 16's bit.
+
+The row inputs change a few hundred picoseconds after a falling edge twice in a run, against the
+5 ns hold of the pin table: they rise during the dummy read's hold, when every cell has just been
+cleared so no plate can move, and fall after the last read, whose result was taken with tm low.
+
+The sequencer closes its timing through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) corners with a 5% derate: 302 cells, no routing violation, 2.949 ns of
+setup slack (write window at the slow corner) and 0.129 ns of hold slack (``make seqflow``).
+
+Production test
+---------------
+
+The comparator reads vout directly, so the output offset and the comparator's offset share the
+half-count window. The tester therefore places its thresholds from a measured count-0 crossing
+rather than from vcm.
+
+1. Run the sequencer once and discard the run.
+2. Find the count-0 crossing c0: repeat runs, moving vth during the read of count 0 only, in a
+   binary search from vcm plus and minus 60 mV; eight runs give 0.5 mV.
+3. Run twice more with the threshold of count k at c0 - (k - 1/2) vdd/40 and then at
+   c0 - (k + 1/2) vdd/40. The column passes if every bit of the first run is 0 and every bit of
+   the second is 1 (34 bits).
+
+The crossing cancels the output offset and the comparator's offset at the count-0 level. What
+remains must fit within half a count, 13.5 mV at 1.08 V: the column's level error against the
+ladder c0 - k vdd/40, at most 0.14 count (3.8 mV at 1.08 V), and the change of the comparator's
+offset between 0.75 vdd and the level of count k, at most 9.5 mV at three sigma. Both are rows
+below, the first at every corner and with mismatch, the second with 30 mismatch samples.
+
+Characteristics
+---------------
+
+Every figure is from ``signoff run signoff/olivecolumn.toml`` in the CI run named at the end of
+this section. The column benches simulate the drawn op-amp's extracted netlist together with the
+schematics of every other block, with junction areas and estimated wire loads; the model rows
+compare the real-number model with the same transistors. The five corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V,
+85 C). Where a row holds at every corner, the worst corner is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 15 15
+
+   * - Row
+     - Figure
+     - Where
+     - Limit
+     - Source
+   * - wrong reads: pattern readback, mixed reads, counts 0 to 16, test-mode bits
+     - 0
+     - every corner
+     - 0
+     - extracted op-amp
+   * - output step
+     - 29.98 mV
+     - tt
+     - 28.5 to 31.5 mV
+     - extracted op-amp
+   * - deviation from the best-fit line, counts 0 to 16
+     - 0.019 count
+     - ff_hot
+     - 0.3 count
+     - extracted op-amp
+   * - the same, 10 mismatch samples
+     - 0.020 count
+     - tt, sample 6
+     - 0.3 count
+     - extracted op-amp
+   * - output offset at count 0, mean and three sigma, 30 mismatch samples
+     - -8.8 to 7.9 mV
+     - tt
+     - within 18 mV
+     - extracted op-amp
+   * - distance from the final value 40 ns after en
+     - 0.066 count
+     - ss_cold
+     - 0.25 count
+     - extracted op-amp
+   * - change of the count-0 output after a count-16 read
+     - 0.027 count
+     - ss_cold
+     - 0.1 count
+     - extracted op-amp
+   * - vout's excursion during the wake, after a count-16 read
+     - 75.6 mV (missed; 20 to 45 mV at the other corners)
+     - ff_hot
+     - 50 mV
+     - extracted op-amp
+   * - wake, en to the op-amp's supply within 10%
+     - 1.94 ns
+     - ff_hot
+     - 5 ns
+     - extracted op-amp
+   * - loop phase margin, amplify, first and last 0 dB crossing
+     - 79.4 deg
+     - fs_hot
+     - 55 deg
+     - extracted op-amp
+   * - loop gain margin, amplify
+     - 9.6 dB
+     - ff_hot
+     - 6 dB
+     - extracted op-amp
+   * - loop phase margin, unity-gain auto-zero
+     - 67.2 deg
+     - fs_hot
+     - 45 deg
+     - extracted op-amp
+   * - loop gain margin, unity-gain auto-zero
+     - 7.2 dB
+     - ff_hot
+     - 6 dB
+     - extracted op-amp
+   * - average supply current at 10 MHz
+     - 376 uA
+     - tt
+     - 400 uA
+     - extracted op-amp
+   * - op-amp current between windows (stretch row)
+     - 4.63 uA (missed)
+     - ff_hot
+     - 2 uA
+     - extracted op-amp
+   * - bias start-up on a 10 us supply ramp
+     - 8.20 us
+     - fs_hot
+     - 12 us
+     - schematic
+   * - bias start-up on a 1 us supply ramp
+     - 1.20 us
+     - fs_hot
+     - 3 us
+     - schematic
+   * - bias leg current at the end of either ramp
+     - 13.1 to 30.6 uA
+     - ss_cold, ff_hot
+     - 10 to 40 uA
+     - schematic
+   * - smallest gap between dependent phase edges
+     - 0.84 ns
+     - ff_hot
+     - 0.5 ns
+     - schematic
+   * - largest skew of a switch pair (rst, az, en) with the real loads
+     - 0.094 ns
+     - fs_hot
+     - 0.2 ns
+     - schematic
+   * - auto-zero interval
+     - 6.42 to 10.30 ns
+     - ff_hot, ss_cold
+     - 6 to 11 ns
+     - schematic
+   * - time left to the comparator before vout moves
+     - 5.62 ns
+     - ff_hot
+     - 4 ns
+     - schematic
+   * - cell write and read with 10 ns word-line pulses
+     - 0 wrong bits
+     - every corner
+     - 0
+     - schematic
+   * - comparator wrong decisions at 5 mV, 0.35 to 0.8 vdd
+     - 0
+     - every corner
+     - 0
+     - schematic
+   * - comparator resolve time at 5 mV
+     - 1.43 ns
+     - ss_cold
+     - 4 ns
+     - schematic
+   * - column level error against the count-0 test ladder
+     - 0.029 count
+     - ss_cold
+     - 0.14 count
+     - extracted op-amp
+   * - the same, 10 mismatch samples
+     - 0.039 count
+     - tt, sample 7
+     - 0.14 count
+     - extracted op-amp
+   * - comparator offset change from 0.75 vdd to 0.35, 0.45, 0.55 and 0.65 vdd, mean and three
+       sigma, 30 mismatch samples
+     - -7.6 to 8.4, -6.2 to 6.5, -3.6 to 3.4 and -2.1 to 2.0 mV
+     - tt
+     - within 9.5 mV
+     - schematic
+   * - model against transistors, counts 0 to 16
+     - 0.015 count
+     - tt
+     - 0.2 count
+     - model and extracted op-amp
+   * - the model's step per count
+     - 29.99 mV
+     - tt
+     - 28.5 to 31.5 mV
+     - model, from block runs
+   * - sequencer's RTL driving the transistor column, wrong bits at thresholds half a count either
+       side of every count
+     - 0
+     - tt
+     - 0
+     - RTL in d_cosim and extracted op-amp
+   * - sequencer bench around the model, failures; outputs unknown after reset
+     - 0; 0
+     - Icarus
+     - 0; 0
+     - RTL and model
+   * - sequencer through the stock flow: violations, setup and hold slack
+     - 0, 2.949 ns, 0.129 ns
+     - slow and fast
+     - 0, 0 ns, 0 ns
+     - routed netlist
+   * - LU.b and wide-metal spacing violations in the drawn op-amp
+     - 0 and 0
+     - layout
+     - 0
+     - layout
+
+The drawn op-amp also passes its own sign-off, ``signoff run signoff/opamp.toml``: zero DRC
+errors, an LVS match, and its unity-gain loop on the extracted netlist at tt, ss_cold and ff_hot.
+
+CI run: ``.ci/run`` on a clean clone with an empty HOME, on an 8-core machine.
+
+Model
+-----
+
+model/olivecolumn.sv is a real-number SystemVerilog model of the column. Its synthesisable part,
+model/olivecolumn_cells.sv, holds the sixteen weight latches, written by a word line inside the
+write window, and counts the products of weights and row inputs. The real-number part times the
+read cycle from clk, drives vout toward the transfer above with the settling constant tau
+(dvout/dt = (target - vout)/tau), returns it to vcm when the window ends, and decides the
+comparator bit DecisionNs after clk falls when tm was high at the rising edge: above is 1 when
+vout - vth exceeds the comparator offset, less half the hysteresis if above was already 1 and
+plus half of it if not.
+
+The model bench (``make model``, and row model in CI) takes every parameter from block runs at the
+corner that it is given, through the kit's models and the same netlists as the column:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 10 10 10
+
+   * - Parameter
+     - Block run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - CuOverCf
+     - the unit of cim_cell over the forty feedback units, read from the netlist
+     - 1/40
+     - 1/40
+     - 1/40
+   * - LoopGain
+     - charge amplifier loop, ac through a Tian probe, at 2 kHz
+     - 68.5 dB
+     - 70.1 dB
+     - 66.3 dB
+   * - OffsetV
+     - charge amplifier with its phases, biasgen and sixteen units, count-0 level less vcm
+     - -0.51 mV
+     - -1.25 mV
+     - -0.44 mV
+   * - TauNs
+     - the same run, count 16, from the 10% and 1% points of the step
+     - 3.12 ns
+     - 3.89 ns
+     - 2.43 ns
+   * - PlatesUpNs
+     - the same run, clk rising to the start of the equivalent exponential
+     - 11.8 ns
+     - 15.8 ns
+     - 9.3 ns
+   * - ComparatorOffsetV, HysteresisV
+     - StrongARM at 0.75 vdd, inp ramped up and down by 0.1 mV a decision
+     - 0, below 0.1 mV
+     - 0, below 0.1 mV
+     - 0, below 0.1 mV
+
+The blocks are simulated without mismatch, so the comparator's offset is zero within the ramp's
+step. The bench then runs the model in Icarus and the transistor column in ngspice, both driven by
+the sequencer's RTL, and compares the seventeen levels.
+
+Long records run on the model (``make model-records``, with the parameters of the ``make model``
+run at tt):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Record
+     - Largest error
+     - Wrong counts
+   * - every weight pattern (65536) with every row input high
+     - 0.0063 count
+     - 0
+   * - 100000 weight and row-input pairs, seed 1 of $random
+     - 0.0047 count
+     - 0
+   * - supply swept from 1.08 to 1.32 V in 20 mV steps, counts 0 to 16
+     - 0.0063 count; step 0.9996 of vdd/40 at every supply
+     - 0
+
+The errors are against vcm + Vos - N vdd/40, in counts. The model is linear by construction, so
+these records check the model's logic and timing (writes, window, products) over every pattern
+rather than the circuit's linearity, which the column rows hold.
+
+The model against the transistors at the other corners (``make model-corners``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Model against transistors
+     - Wrong bits of the sequencer run
+     - Model's step
+     - Settling constant
+   * - tt
+     - 0.015 count
+     - 0
+     - 29.99 mV
+     - 3.12 ns
+   * - ss_cold
+     - 0.029 count
+     - 0
+     - 26.99 mV
+     - 3.89 ns
+   * - ff_hot
+     - 0.012 count
+     - 0
+     - 32.98 mV
+     - 2.43 ns
+   * - sf_cold
+     - 0.010 count
+     - 0
+     - 26.99 mV
+     - 3.23 ns
+   * - fs_hot
+     - 0.003 count
+     - 0
+     - 26.98 mV
+     - 3.19 ns
+
+The row at tt is from ``make model``; the other corners are from one run of ``make model-corners``.
+Each corner's own supply sets the step (1.08 V at ss_cold, sf_cold and fs_hot, 1.32 V at ff_hot).
+
+Noise
+-----
+
+ngspice's devices are silent in a transient run, and it has no periodic noise analysis, so the
+noise of the clocked circuit is an estimate. A .noise run of the charge amplifier in its amplify
+phase at tt, with its sixteen cells, the column wire and the 0.5 pF load (``signoff sim
+signoff/long/datasheet.toml noise --corner tt``), gives 615 uV rms at vout from 1 kHz to 10 GHz
+(611 uV from 1 MHz), 0.02 count. The auto-zero switch's sampled kT/C on the column, about 80 uV
+on 0.65 pF and 1.5 times that at vout, adds little. Whether the kit's rppd contributes noise in
+.noise was not checked on its own.
+
+Curves
+------
+
+The plots are made by ``make datasheet`` (scripts/datasheet_plots.py) from the model bench's run
+and the loop and power benches at tt, all with the extracted op-amp.
+
+.. image:: datasheet/transfer.png
+
+vout over counts 0 to 16 from the transistor column driven by the sequencer, with the model's
+levels, and its deviation from the best-fit line.
+
+.. image:: datasheet/settling.png
+
+vout less its final value after en rises, for counts 16, 8 and 1 of the same run; the band is
+0.25 count and the line marks 40 ns.
+
+.. image:: datasheet/loop.png
+
+Amplify-phase loop gain and phase at tt.
+
+.. image:: datasheet/supply.png
+
+Supply current of the whole column over a count-16 and a count-0 cycle at tt.
+
+.. image:: opamp_layout.png
+
+The drawn op-amp (layout/opamp.py).
+
+Open items
+----------
+
+signoff/pending lists what is not met, each with its recorded attempts: the wake excursion at
+ff_hot, the stretch off-current row at ff_hot (doc/notes/off-current.rst), two misses at crossings
+outside the five corners (doc/crossings.rst), and the tile of columns sharing one bias generator,
+which lies beyond the specification.
