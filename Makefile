@@ -16,11 +16,20 @@ pytest:
 gds:
 	$(PYTHON) layout/opamp.py build/gds/opamp.gds
 
+# the configurations run side by side, each in its own build/signoff folder, and print in turn
 signoff:
+	@mkdir -p build
 	@for config in $(SIGNOFF_CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/signoff.$$name.log 2>&1; echo $$? > build/signoff.$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/signoff.$$name.log; \
+		[ "$$(cat build/signoff.$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # the bias generator on a 200 us supply ramp, about 2 minutes of CPU a corner
 biasstart-slow:

@@ -29,7 +29,8 @@ The last column names the bench or row that covers it, all in ``signoff/olivecol
        mid-rail, and a single input pair could not decide at one end of the output range.
      - No sample switch. The comparator reads vout while the op-amp drives it, vth carries the
        same on-chip capacitance, and the StrongARM has NMOS and PMOS input pairs.
-     - column bench, comparator bits at thresholds half a count either side of counts 0 and 16
+     - column bench, comparator bits half a count either side of both ends of the range (counts 0
+       and 16 beyond it, counts 0 and 15 inside it) at every corner
    * - F3
      - critical
      - ss_cold, count 16. A 10 uA reference recharged 180 to 260 fF of PMOS gate line that had been

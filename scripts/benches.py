@@ -63,15 +63,17 @@ def column_cycles() -> list[Cycle]:
     for count in ramp_order():
         cycles.append(Cycle(inputs=thermometer(count), expect=count, kind="ramp"))
 
-    # test-mode bits at thresholds half a count either side of counts 0 and 16, in counts below vcm;
-    # the readback of a cell that holds 0 reads count 0 and takes the second count-0 bit
+    # test-mode bits half a count either side of both ends of the range, in counts below vcm: counts 0
+    # and 16 at thresholds outside the range, and a readback of a cell that holds 0 and count 15 at
+    # thresholds inside it, so both answers are asked at both ends without an extra read
     first_zero = next(cycle for cycle in cycles if cycle.kind == "ramp" and cycle.expect == 0)
     first_full = next(cycle for cycle in cycles if cycle.kind == "ramp" and cycle.expect == ROWS)
     empty_read = next(cycle for cycle in cycles if cycle.kind == "readback" and cycle.expect == 0)
+    last_but_one = next(cycle for cycle in cycles if cycle.kind == "ramp" and cycle.expect == ROWS - 1)
     first_zero.test, first_zero.threshold = True, -0.5
     first_full.test, first_full.threshold = True, ROWS + 0.5
     empty_read.test, empty_read.threshold = True, 0.5
-    cycles.append(Cycle(inputs=thermometer(ROWS), expect=ROWS, kind="test", test=True, threshold=ROWS - 0.5))
+    last_but_one.test, last_but_one.threshold = True, ROWS - 1.5
     return cycles
 
 
@@ -469,7 +471,7 @@ def model_column_deck() -> str:
         ".option method=gear klu reltol=1e-4 rshunt=1e12 itl1=1000",
         ".control",
         f"save {saved}",
-        f"tran 0.5n {5 + (ROWS + 4) * PERIOD_NS - 20:g}n",
+        f"tran 0.5n {5 + (ROWS + 3) * PERIOD_NS + HIGH_NS + 10:g}n",
         f"wrdata column.data {saved}",
         ".endc",
         ".end",

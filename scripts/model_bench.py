@@ -18,7 +18,7 @@ FIRST_RISE_NS = 5.0
 HIGH_NS = 50.0
 FIRST_READ_CYCLE = 2
 SAMPLE_BEFORE_FALL_NS = 1.0
-RESULT_AFTER_FALL_NS = 30.0
+RESULT_AFTER_FALL_NS = 5.0
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -124,13 +124,18 @@ def expected_bits() -> list[int]:
     return [count % 2 for count in range(ROWS + 1)]
 
 
-def ngspice(deck: Path, folder: Path) -> str:
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{deck.stem}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|Fatal)", log, re.M | re.I) or "simulation interrupted" in log:
-        raise BenchError(f"ngspice failed on {deck.name}, see {deck.stem}.log")
-    return log
+def ngspice(decks: list[str], folder: Path) -> dict[str, str]:
+    """Runs the block decks side by side, one ngspice process and one thread each, and returns their logs."""
+    processes = {deck: subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True) for deck in decks}
+    logs = {deck: process.communicate()[0] for deck, process in processes.items()}
+    for deck, log in logs.items():
+        name = Path(deck).stem
+        (folder / f"{name}.log").write_text(log)
+        if processes[deck].returncode != 0 or re.search(r"^\s*(Error|Fatal)", log, re.M | re.I) \
+                or "simulation interrupted" in log:
+            raise BenchError(f"ngspice failed on {deck}, see {name}.log")
+    return logs
 
 
 def figure(log: str, name: str) -> float:
@@ -198,9 +203,9 @@ def model_run(folder: Path, parameters: dict, levels_of: list[float]) -> tuple[l
 
 
 def main() -> int:
-    blocks_only = sys.argv[1:] == ["--blocks-only"]
-    if sys.argv[1:] and not blocks_only:
-        raise BenchError(f"unknown arguments {sys.argv[1:]}")
+    mode = sys.argv[1:]
+    if mode not in ([], ["--step-only"]):
+        raise BenchError(f"unknown arguments {mode}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
@@ -217,11 +222,21 @@ def main() -> int:
     cu_over_cf, cu_w, cu_l = unit_ratio(netlist.read_text(), (ROOT / "spice" / "chargeamp.spice").read_text())
     params = [f".param cu_w={cu_w}u cu_l={cu_l}u level={0.75 * vdd}"]
     (folder / "params.spice").write_text("\n".join(params) + "\n")
-
-    # charge amplifier: offset, step and settling
     for deck in ("chargeamp.sp", "loop.sp", "comparator.sp", "column.sp"):
         shutil.copy(DECKS / deck, folder / deck)
-    ngspice(folder / "chargeamp.sp", folder)
+
+    # loop gain at low frequency for the finite-gain term, and with it the model's step
+    blocks = ["loop.sp"] if mode == ["--step-only"] else ["chargeamp.sp", "loop.sp", "comparator.sp"]
+    logs = ngspice(blocks, folder)
+    loop_gain_db = figure(logs["loop.sp"], "loop_gain_db")
+    loop_gain = 10 ** (loop_gain_db / 20)
+    gain = 1 / (1 + 1 / loop_gain)
+    print(f"step_mv = {1e3 * vdd * cu_over_cf * gain:.6g}")
+    print(f"loop_gain_db = {loop_gain_db:.6g}")
+    if mode == ["--step-only"]:
+        return 0
+
+    # charge amplifier: offset, step and settling
     data = read_columns(folder / "chargeamp.data", 4)
     time, vout, vcm, xen, en = data.T
     zero_at = (FIRST_RISE_NS + PERIOD_NS + HIGH_NS - SAMPLE_BEFORE_FALL_NS) * 1e-9
@@ -234,12 +249,7 @@ def main() -> int:
     hold = crossing(time, xen, vdd / 2, False, rise + HIGH_NS * 1e-9) - (rise + HIGH_NS * 1e-9)
     tau, start = settling(time, vout, plates_up, full_at)
 
-    # loop gain at low frequency, for the finite-gain term
-    loop_gain_db = figure(ngspice(folder / "loop.sp", folder), "loop_gain_db")
-    loop_gain = 10 ** (loop_gain_db / 20)
-
     # comparator at the count-0 level
-    ngspice(folder / "comparator.sp", folder)
     data = read_columns(folder / "comparator.data", 4)
     comparator_offset, hysteresis = comparator_trip(*data.T, vdd)
 
@@ -255,20 +265,15 @@ def main() -> int:
     model_levels, model_bits = model_run(folder, parameters, levels_of)
 
     step = vdd / 40
-    gain = 1 / (1 + 1 / loop_gain)
     expected = expected_bits()
     print(f"model_bit_errors = {sum(model_bits.get(count, -1) != bit for count, bit in enumerate(expected))}")
-    print(f"step_mv = {1e3 * vdd * cu_over_cf * gain:.6g}")
     print(f"block_step_mv = {1e3 * block_step:.6g}")
-    print(f"loop_gain_db = {loop_gain_db:.6g}")
     print(f"offset_mv = {1e3 * offset:.6g}")
     print(f"tau_ns = {tau * 1e9:.6g}")
     print(f"plates_up_ns = {(plates_up - rise) * 1e9:.6g}")
     print(f"comparator_offset_mv = {1e3 * comparator_offset:.6g}")
     print(f"hysteresis_mv = {1e3 * hysteresis:.6g}")
     print(f"settle_count = {ROWS * math.exp(-((enable + 40e-9) - start) / tau):.6g}")
-    if blocks_only:
-        return 0
 
     # transistor column driven by the sequencer's RTL
     (folder / "params.spice").write_text("\n".join(params + [
@@ -277,7 +282,7 @@ def main() -> int:
                                str(ROOT / "rtl" / "sequencer.sv")], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError("iverilog failed on the sequencer:\n" + compiled.stderr)
-    ngspice(folder / "column.sp", folder)
+    ngspice(["column.sp"], folder)
     data = read_columns(folder / "column.data", 11)
     time, vout, above, clock, result, valid = data.T[:6]
     levels = read_levels(time, vout)

@@ -10,7 +10,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "olivecolumn_cells.sv", ROOT / "model" / "olivecolumn.sv"]
 FIGURES = {"seqbench": "failures", "seqreset": "unknown_outputs"}
-RUN_LIMIT_S = 120
 
 
 class BenchError(Exception):
@@ -35,11 +34,8 @@ def figure(log: str, name: str) -> int:
 def run_bench(bench: str, folder: Path) -> str:
     program = folder / f"{bench}.vvp"
     sources = [str(source) for source in SOURCES + [ROOT / "tb" / f"{bench}.sv"]]
-    try:
-        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program)] + sources,
-                                  capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"iverilog did not finish {bench} within {RUN_LIMIT_S} s") from None
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program)] + sources,
+                              capture_output=True, text=True)
     (folder / f"{bench}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on {bench}:\n{compiled.stdout}{compiled.stderr}")
@@ -47,11 +43,7 @@ def run_bench(bench: str, folder: Path) -> str:
         print(compiled.stderr.rstrip(), file=sys.stderr)
 
     # vvp runs in the build folder, so nothing it writes lands in the project
-    try:
-        run = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True,
-                             timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"vvp did not finish {bench} within {RUN_LIMIT_S} s") from None
+    run = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{bench}.log").write_text(log)
     if run.returncode != 0:

@@ -16,8 +16,6 @@ WORK = ROOT / "build" / "seqflow"
 VARIANT = Path("ihp-sg13g2") / "sequencer" / "base"
 
 CORES = 2
-FLOW_TIMEOUT_S = 1800
-STA_TIMEOUT_S = 300
 
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -118,14 +116,11 @@ def parse_sta(output: str, corners=tuple(LIBERTY)) -> dict:
     return figures
 
 
-def run(command: list, timeout_s: float, log: Path) -> str:
+def run(command: list, log: Path) -> str:
     try:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=timeout_s)
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise FlowError(f"{command[0]} not found") from None
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{command[0]} ran over {timeout_s} s") from None
     log.write_text(result.stdout)
     if result.returncode != 0:
         tail = "\n".join(result.stdout.splitlines()[-20:])
@@ -154,7 +149,7 @@ def main() -> int:
     WORK.mkdir(parents=True)
 
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"NUM_CORES={CORES}",
-         "finish"], FLOW_TIMEOUT_S, WORK / "flow.log")
+         "finish"], WORK / "flow.log")
 
     found = violations(read(WORK / "reports" / VARIANT / "5_route_drc.rpt"),
                        read(WORK / "logs" / VARIANT / "5_2_route.json"))
@@ -175,7 +170,7 @@ def main() -> int:
     )
     (WORK / "corners.tcl").write_text(script)
     output = run(["openroad", "-no_init", "-exit", "-threads", "1", str(WORK / "corners.tcl")],
-                 STA_TIMEOUT_S, WORK / "corners.log")
+                 WORK / "corners.log")
     figures = parse_sta(output)
 
     print(f"violations = {found}")

@@ -13,4 +13,5 @@ With 1 GOhm and no shunt the operating point at tt was right, and the gain read 
 the zero with Cf near 0.4 kHz, below the op-amp's first pole near 15 kHz) was 70.0 dB. At ss_cold
 the same deck settled with out at the rail and col 0.1 V below vcm and read -75.8 dB. The block
 run now keeps 1 GOhm and puts the 1 TOhm shunt back, which makes the operating point right at
-all five corners: 68.5 dB at tt, 60.9 to 70.5 dB over the corners (model_blocks bench).
+all five corners: 68.5 dB at tt, 60.9 to 70.5 dB over the corners (the model bench's loop block
+run at each corner).
