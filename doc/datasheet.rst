@@ -150,6 +150,9 @@ and the comparator's bit of the read before is still held.
    * - above
      - in
      - the column's comparator bit
+   * - first[4:0], last[4:0]
+     - in
+     - the counts that a run reads, taken with start; 0 and 16 read the whole ramp
    * - tm, d, x[15:0], wl[15:0]
      - out
      - to the column's pins of the same names
@@ -163,13 +166,14 @@ and the comparator's bit of the read before is still held.
      - out
      - high once the bit of count 16 is out, until the next run
 
-A run takes 20 cycles. On the falling edge that takes start, the sequencer raises tm and every
-word line with d at 0, so the next write window clears all sixteen cells, and the read window that
-follows is a dummy read whose bit is discarded. From the next falling edge on, all row inputs stay
-high, and count k (0 to 16) is written as the thermometer pattern of k ones (word lines 0 to k-1
-with d at 1; the zeros stay from the clear) in one write window and read in the next read window.
-Its bit is taken on the falling edge a cycle later and presented as result, with result_count set
-to k. tm falls after the read of count 16, and done rises with count 16's bit.
+A whole run takes 20 cycles. On the falling edge that takes start, the sequencer raises tm and
+every word line with d at 0, so the next write window clears all sixteen cells, and the read window
+that follows is a dummy read whose bit is discarded. From the next falling edge on, all row inputs
+stay high, and count k, from first to last, is written as the thermometer pattern of k ones (word
+lines 0 to k-1 with d at 1; the zeros stay from the clear) in one write window and read in the next
+read window. Its bit is taken on the falling edge a cycle later and presented as result, with
+result_count set to k. tm falls after the read of the last count, and done rises with its bit. A
+run of one count takes four cycles.
 
 The row inputs change a few hundred picoseconds after a falling edge twice in a run, against the
 5 ns hold of the pin table: they rise during the dummy read's hold, when every cell has just been
@@ -187,9 +191,9 @@ half-count window. The tester therefore places its thresholds from a measured co
 rather than from vcm.
 
 1. Run the sequencer once and discard the run.
-2. Find the count-0 crossing c0: repeat runs, moving vth during the read of count 0 only, in a
+2. Find the count-0 crossing c0 with runs of count 0 alone (first and last at 0), moving vth in a
    binary search from vcm plus and minus 60 mV; eight runs give 0.5 mV.
-3. Run twice more with the threshold of count k at c0 - (k - 1/2) vdd/40 and then at
+3. Run the whole ramp twice with the threshold of count k at c0 - (k - 1/2) vdd/40 and then at
    c0 - (k + 1/2) vdd/40. The column passes if every bit of the first run is 0 and every bit of
    the second is 1 (34 bits).
 
@@ -453,7 +457,8 @@ corner that it is given, through the kit's models and the same netlists as the c
 
 The blocks are simulated without mismatch, so the comparator's offset is zero within the ramp's
 step. The bench then runs the model in Icarus and the transistor column in ngspice, both driven by
-the sequencer's RTL, and compares the seventeen levels.
+the sequencer's RTL, and compares the seventeen levels. The transistor column reads counts 0 to 8
+and 9 to 16 in two runs side by side, each started by the sequencer at its first count.
 
 Long records run on the model (``make model-records``, with the parameters of the ``make model``
 run at tt):
@@ -543,7 +548,7 @@ levels, and its deviation from the best-fit line.
 
 .. image:: datasheet/settling.png
 
-vout less its final value after en rises, for counts 16, 8 and 1 of the same run; the band is
+vout less its final value after en rises, for counts 16, 12 and 9 of the same bench; the band is
 0.25 count and the line marks 40 ns.
 
 .. image:: datasheet/loop.png

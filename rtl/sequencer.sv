@@ -8,6 +8,8 @@ module sequencer (
     input  logic        rst_n,
     input  logic        start,
     input  logic        above,
+    input  logic [4:0]  first,
+    input  logic [4:0]  last,
     output logic        tm,
     output logic        d,
     output logic [15:0] x,
@@ -30,6 +32,8 @@ module sequencer (
     } state_t;
 
     state_t state;
+    logic [4:0] last_count;
+    logic pending;
 
     function automatic logic [Rows-1:0] thermometer(input logic [4:0] ones);
         logic [Rows-1:0] pattern;
@@ -40,6 +44,8 @@ module sequencer (
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= Idle;
+            last_count <= '0;
+            pending <= 1'b0;
             tm <= 1'b0;
             d <= 1'b0;
             x <= '0;
@@ -59,26 +65,29 @@ module sequencer (
                     tm <= 1'b1;
                     d <= 1'b0;
                     wl <= '1;
-                    count <= '0;
+                    count <= first > 5'(Rows) ? 5'(Rows) : first;
+                    last_count <= last;
+                    pending <= 1'b0;
                     done <= 1'b0;
                 end
 
-                // count 0 needs no write; rows go high for every read from here on
+                // the first count's pattern; rows go high for every read from here on
                 Clear: begin
                     state <= Ramp;
                     d <= 1'b1;
-                    wl <= thermometer(5'd0);
+                    wl <= thermometer(count);
                     x <= '1;
                 end
 
                 // the bit of count - 1 is held on above while count is being read
                 Ramp: begin
-                    if (count != 0) begin
+                    pending <= 1'b1;
+                    if (pending) begin
                         result <= above;
                         result_valid <= 1'b1;
                         result_count <= count - 5'd1;
                     end
-                    if (count == 5'(Rows)) begin
+                    if (count >= last_count || count == 5'(Rows)) begin
                         state <= Drain;
                         tm <= 1'b0;
                         wl <= '0;

@@ -1,5 +1,5 @@
 """Types out the column's transient benches (tb/column.sp, offset.sp, settle.sp, power.sp, offcur.sp and
-model/column.sp) from their read sequences."""
+the model bench's column halves) from their read sequences."""
 
 import sys
 from dataclasses import dataclass, field
@@ -398,11 +398,16 @@ def offcur_deck() -> str:
     return "\n".join(lines)
 
 
-def model_column_deck() -> str:
+# the model bench reads the ramp in two halves side by side, each from its own start
+MODEL_HALVES = {"column_low": (0, 8), "column_high": (9, ROWS)}
+
+
+def model_column_deck(half: str) -> str:
     """The transistor column with the sequencer's RTL in d_cosim, thresholds from the model bench's params.spice."""
+    first, last = MODEL_HALVES[half]
     rows = range(ROWS)
     lines = [
-        "model transistor run: the test sequencer drives the column through d_cosim",
+        f"model transistor run: the test sequencer drives the column through d_cosim, counts {first} to {last}",
         NOTE,
         "",
         ".include header.spice",
@@ -426,24 +431,28 @@ def model_column_deck() -> str:
         "* tester threshold of each count, set 10 ns before its read window, through the tester's impedance",
     ]
     steps = []
-    for count in range(ROWS + 1):
-        at = 5 + (count + 2) * PERIOD_NS - 10
-        steps.append(f"+ {at:g}n {{th{max(count - 1, 0)}}} {at + EDGE_NS:g}n {{th{count}}}")
+    for count in range(first, last + 1):
+        at = 5 + (count - first + 2) * PERIOD_NS - 10
+        steps.append(f"+ {at:g}n {{th{max(count - 1, first)}}} {at + EDGE_NS:g}n {{th{count}}}")
     steps[-1] += ")"
-    lines += ["vth_source vth_source 0 pwl(0 {th0}"] + steps + ["rth vth_source vth 1k", ""]
+    lines += [f"vth_source vth_source 0 pwl(0 {{th{first}}}"] + steps + ["rth vth_source vth 1k", ""]
 
     driven = ["tm", "d"] + [f"x{row}" for row in rows] + [f"wl{row}" for row in rows]
     tester = [f"count{bit}" for bit in reversed(range(5))] + ["result", "result_valid"] \
         + [f"result_count{bit}" for bit in reversed(range(5))] + ["done"]
     ports = ["tm", "d"] + [f"x{row}" for row in reversed(rows)] + [f"wl{row}" for row in reversed(rows)] + tester
     logic = [f"{port}_logic" for port in ports]
+    range_bits = [f"{'one' if value >> bit & 1 else 'zero'}_logic" for value in (first, last)
+                  for bit in reversed(range(5))]
     lines += [
         "* sequencer from its RTL, compiled by Icarus; vectors go MSB first, inputs then outputs",
         '.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=0.2n',
         ".model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p",
         ".model to_level dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n",
-        "aclk_logic [clk reset_n start above] [clk_logic reset_n_logic start_logic above_logic] to_logic",
-        "asequencer [clk_logic reset_n_logic start_logic above_logic]",
+        "aclk_logic [clk reset_n start above vdd 0] [clk_logic reset_n_logic start_logic above_logic one_logic zero_logic]",
+        "+ to_logic",
+        f"* first {first} and last {last}, the range of counts that this run reads",
+        "asequencer [clk_logic reset_n_logic start_logic above_logic " + " ".join(range_bits) + "]",
         "+ [" + " ".join(logic[:18]),
         "+ " + " ".join(logic[18:34]),
         "+ " + " ".join(logic[34:]) + "] sequencer",
@@ -471,8 +480,8 @@ def model_column_deck() -> str:
         ".option method=gear klu reltol=1e-4 rshunt=1e12 itl1=1000",
         ".control",
         f"save {saved}",
-        f"tran 0.5n {5 + (ROWS + 3) * PERIOD_NS + HIGH_NS + 10:g}n",
-        f"wrdata column.data {saved}",
+        f"tran 0.5n {5 + (last - first + 3) * PERIOD_NS + HIGH_NS + 10:g}n",
+        f"wrdata {half}.data {saved}",
         ".endc",
         ".end",
         "",
@@ -486,7 +495,8 @@ def main() -> None:
     (ROOT / "tb" / "settle.sp").write_text(settle_deck())
     (ROOT / "tb" / "power.sp").write_text(power_deck())
     (ROOT / "tb" / "offcur.sp").write_text(offcur_deck())
-    (ROOT / "tb" / "model" / "column.sp").write_text(model_column_deck())
+    for name in MODEL_HALVES:
+        (ROOT / "tb" / "model" / f"{name}.sp").write_text(model_column_deck(name))
 
 
 if __name__ == "__main__":

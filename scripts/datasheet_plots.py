@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench  # noqa: E402
+from benches import MODEL_HALVES  # noqa: E402
 
 ROWS = model_bench.ROWS
 VDD = 1.2
@@ -34,9 +35,16 @@ def model_levels(log: Path) -> list[float]:
     return [levels[model_bench.FIRST_READ_CYCLE + count] for count in range(ROWS + 1)]
 
 
+def transistor_levels(run: Path) -> np.ndarray:
+    levels = {}
+    for half, (first, last) in MODEL_HALVES.items():
+        data = model_bench.read_columns(run / f"{half}.data", 11)
+        levels.update(model_bench.read_levels(data[:, 0], data[:, 1], first, last))
+    return np.array([levels[count] for count in range(ROWS + 1)])
+
+
 def transfer(run: Path, out: Path) -> None:
-    data = model_bench.read_columns(run / "column.data", 11)
-    levels = np.array(model_bench.read_levels(data[:, 0], data[:, 1]))
+    levels = transistor_levels(run)
     model = np.array(model_levels(run / "model_ramp.log"))
     counts = np.arange(ROWS + 1)
     slope, intercept = np.polyfit(counts, levels, 1)
@@ -59,11 +67,12 @@ def transfer(run: Path, out: Path) -> None:
 
 
 def settling(run: Path, out: Path) -> None:
-    data = model_bench.read_columns(run / "column.data", 11)
+    first, _ = MODEL_HALVES["column_high"]
+    data = model_bench.read_columns(run / "column_high.data", 11)
     time, vout, enable = data[:, 0], data[:, 1], data[:, 11]
     figure, axis = plt.subplots(figsize=SIZE)
-    for count in (16, 8, 1):
-        cycle = model_bench.FIRST_READ_CYCLE + count
+    for count in (16, 12, 9):
+        cycle = model_bench.FIRST_READ_CYCLE + count - first
         rise = (model_bench.FIRST_RISE_NS + cycle * model_bench.PERIOD_NS) * 1e-9
         start = model_bench.crossing(time, enable, VDD / 2, True, rise - 1e-9)
         window = (time >= start - 2e-9) & (time <= start + 48e-9)

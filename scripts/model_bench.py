@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from benches import MODEL_HALVES  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "tb" / "model"
 ROWS = 16
@@ -148,14 +151,15 @@ def figure(log: str, name: str) -> float:
     return value
 
 
-def read_levels(time: np.ndarray, vout: np.ndarray) -> list[float]:
-    levels = []
-    for count in range(ROWS + 1):
-        cycle = FIRST_READ_CYCLE + count
+def read_levels(time: np.ndarray, vout: np.ndarray, first: int = 0, last: int = ROWS) -> dict[int, float]:
+    """vout before the end of each read window of a run that reads counts first to last."""
+    levels = {}
+    for count in range(first, last + 1):
+        cycle = FIRST_READ_CYCLE + count - first
         at = (FIRST_RISE_NS + cycle * PERIOD_NS + HIGH_NS - SAMPLE_BEFORE_FALL_NS) * 1e-9
         if at > time[-1]:
             raise BenchError(f"the run ends before the read of count {count}")
-        levels.append(float(np.interp(at, time, vout)))
+        levels[count] = float(np.interp(at, time, vout))
     return levels
 
 
@@ -222,7 +226,7 @@ def main() -> int:
     cu_over_cf, cu_w, cu_l = unit_ratio(netlist.read_text(), (ROOT / "spice" / "chargeamp.spice").read_text())
     params = [f".param cu_w={cu_w}u cu_l={cu_l}u level={0.75 * vdd}"]
     (folder / "params.spice").write_text("\n".join(params) + "\n")
-    for deck in ("chargeamp.sp", "loop.sp", "comparator.sp", "column.sp"):
+    for deck in ["chargeamp.sp", "loop.sp", "comparator.sp"] + [f"{half}.sp" for half in MODEL_HALVES]:
         shutil.copy(DECKS / deck, folder / deck)
 
     # loop gain at low frequency for the finite-gain term, and with it the model's step
@@ -282,17 +286,21 @@ def main() -> int:
                                str(ROOT / "rtl" / "sequencer.sv")], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError("iverilog failed on the sequencer:\n" + compiled.stderr)
-    ngspice(["column.sp"], folder)
-    data = read_columns(folder / "column.data", 11)
-    time, vout, above, clock, result, valid = data.T[:6]
-    levels = read_levels(time, vout)
-    bits = read_results(time, result, valid, data[:, 6:11], vdd)
+    # the two halves of the ramp side by side, each started by the sequencer at its first count
+    ngspice([f"{half}.sp" for half in MODEL_HALVES], folder)
+    levels, bits = {}, {}
+    for half, (first, last) in MODEL_HALVES.items():
+        data = read_columns(folder / f"{half}.data", 11)
+        time, vout, above, clock, result, valid = data.T[:6]
+        levels.update(read_levels(time, vout, first, last))
+        found = read_results(time, result, valid, data[:, 6:11], vdd)
+        bits.update({count: bit for count, bit in found.items() if first <= count <= last})
 
-    print(f"err_count = {max(abs(m - t) for m, t in zip(model_levels, levels)) / step:.6g}")
+    print(f"err_count = {max(abs(model_levels[count] - levels[count]) for count in range(ROWS + 1)) / step:.6g}")
     print(f"bit_errors = {sum(bits.get(count, -1) != bit for count, bit in enumerate(expected))}")
-    for count, (model_level, level) in enumerate(zip(model_levels, levels)):
-        print(f"level_{count}_v = {level:.6g}")
-        print(f"model_level_{count}_v = {model_level:.6g}")
+    for count in range(ROWS + 1):
+        print(f"level_{count}_v = {levels[count]:.6g}")
+        print(f"model_level_{count}_v = {model_levels[count]:.6g}")
     return 0
 
 

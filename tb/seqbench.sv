@@ -15,13 +15,10 @@ module seqbench;
     localparam real TimeoutNs = 20000.0;
 
     // Steps count the falling edges from the one that samples start. Step 0 clears the cells and
-    // its high half is the dummy read; step k + 1 writes the pattern of count k and reads it; the bit of count k
-    // is presented from step k + 3, so the bit of count 16 and done come at step 19.
+    // its high half is the dummy read; step 1 + k - first writes the pattern of count k and reads it;
+    // the bit of count k is presented two steps later, so the bit of the last count and done come
+    // at step 3 + last - first.
     localparam int FirstRead = 1;
-    localparam int LastRead = FirstRead + Rows;
-    localparam int FirstResult = FirstRead + 2;
-    localparam int DoneStep = FirstResult + Rows;
-    localparam int LastStep = DoneStep + 2;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -30,6 +27,8 @@ module seqbench;
     logic tm, d, result, result_valid, done;
     logic [15:0] x, wl;
     logic [4:0] count, result_count;
+    logic [4:0] first = '0;
+    logic [4:0] last = 5'(Rows);
     real vout;
     real vth = Vcm;
 
@@ -102,16 +101,23 @@ module seqbench;
         if (column.wen && wl != '0) fail($sformatf("d moved to %b while word lines %h were high in the write window", d, wl));
     end
 
-    task automatic run(input int run_polarity);
+    task automatic run(input int run_polarity, input int run_first, input int run_last);
         int seen[Rows+1];
         int next_count;
         int k;
+        int last_read, first_result, done_step, last_step;
         realtime rise;
         logic expect_valid;
 
         run_number++;
         polarity = run_polarity;
-        next_count = 0;
+        first = 5'(run_first);
+        last = 5'(run_last);
+        last_read = FirstRead + run_last - run_first;
+        first_result = FirstRead + 2;
+        done_step = first_result + run_last - run_first;
+        last_step = done_step + 2;
+        next_count = run_first;
         rise = 0.0;
         foreach (seen[n]) seen[n] = 0;
 
@@ -119,13 +125,13 @@ module seqbench;
         #(TesterNs) start = 1'b1;
         @(negedge clk);
 
-        for (int step = 0; step <= LastStep; step++) begin
+        for (int step = 0; step <= last_step; step++) begin
             if (step > 0) @(negedge clk);
 
             // row input hold after the read that ended at this edge
             #(RowHoldNs);
-            if (step - 1 >= FirstRead && step - 1 <= LastRead && x_changed > rise - RowSetupNs)
-                fail($sformatf("row inputs moved within %0.1f ns after the read of count %0d ended", RowHoldNs, step - 1 - FirstRead));
+            if (step - 1 >= FirstRead && step - 1 <= last_read && x_changed > rise - RowSetupNs)
+                fail($sformatf("row inputs moved within %0.1f ns after the read of count %0d ended", RowHoldNs, step - 1 - FirstRead + run_first));
 
             // The threshold moves well after the comparator has decided on the read that has just
             // ended, and settles long before the next read window.
@@ -134,7 +140,7 @@ module seqbench;
             vth = threshold(int'(count));
 
             // returned bits and done
-            expect_valid = step >= FirstResult && step <= DoneStep;
+            expect_valid = step >= first_result && step <= done_step;
             if (result_valid !== expect_valid)
                 fail($sformatf("result_valid is %b at step %0d", result_valid, step));
             if (result_valid === 1'b1) begin
@@ -147,7 +153,7 @@ module seqbench;
                 end
                 next_count = int'(result_count) + 1;
             end
-            if (done !== (step >= DoneStep))
+            if (done !== (step >= done_step))
                 fail($sformatf("done is %b at step %0d", done, step));
 
             // pattern, row inputs and tm as the read window opens
@@ -156,8 +162,8 @@ module seqbench;
             #1;
             if (step == 0 && column.weight !== '0)
                 fail($sformatf("the clear left %h in the cells", column.weight));
-            if (step >= FirstRead && step <= LastRead) begin
-                k = step - FirstRead;
+            if (step >= FirstRead && step <= last_read) begin
+                k = step - FirstRead + run_first;
                 if (count !== 5'(k))
                     fail($sformatf("count is %0d during the read of count %0d", count, k));
                 if (column.weight !== thermometer(k))
@@ -169,21 +175,25 @@ module seqbench;
                 if (tm !== 1'b1 || tm_changed >= rise)
                     fail($sformatf("tm is not settled high before the read of count %0d", k));
             end
-            if (step > LastRead && column.weight !== thermometer(Rows))
+            if (step > last_read && column.weight !== thermometer(run_last))
                 fail($sformatf("the cells changed to %h after the last write", column.weight));
         end
 
         foreach (seen[n]) begin
-            if (seen[n] != 1) fail($sformatf("count %0d was returned %0d times", n, seen[n]));
+            if (seen[n] != (n >= run_first && n <= run_last))
+                fail($sformatf("count %0d was returned %0d times", n, seen[n]));
         end
     endtask
 
-    // reset, then two runs of opposite threshold polarity, the second started after done
+    // reset, two whole runs of opposite threshold polarity, each started after done, then a part
+    // of the ramp and a single count
     initial begin
         #1 rst_n = 1'b0;
         #19 rst_n = 1'b1;
-        run(0);
-        run(1);
+        run(0, 0, Rows);
+        run(1, 0, Rows);
+        run(0, 9, Rows);
+        run(1, 0, 0);
         report();
     end
 

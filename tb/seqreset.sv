@@ -14,6 +14,8 @@ module seqreset;
     logic tm, d, result, result_valid, done;
     logic [15:0] x, wl;
     logic [4:0] count, result_count;
+    logic [4:0] first = '0;
+    logic [4:0] last = 5'd16;
     real vout;
 
     logic [46:0] outputs;

@@ -20,7 +20,8 @@ def test_benches_are_current():
                        ("settle", benches.settle_deck), ("power", benches.power_deck),
                        ("offcur", benches.offcur_deck)]:
         assert (ROOT / "tb" / f"{name}.sp").read_text() == deck(), name
-    assert (ROOT / "tb" / "model" / "column.sp").read_text() == benches.model_column_deck()
+    for name in benches.MODEL_HALVES:
+        assert (ROOT / "tb" / "model" / f"{name}.sp").read_text() == benches.model_column_deck(name), name
 
 
 def test_column_sequence():

@@ -97,7 +97,19 @@ def test_levels_are_sampled_before_each_read_window_falls():
     cycle = np.floor((time * 1e9 - 5) / 100).astype(int)
     vout = 0.9 - 0.03 * np.clip(cycle - 2, 0, 16)
     levels = model_bench.read_levels(time, vout)
-    assert levels == pytest.approx([0.9 - 0.03 * count for count in range(17)])
+    assert [levels[count] for count in range(17)] == pytest.approx([0.9 - 0.03 * count for count in range(17)])
+
+
+def test_levels_of_a_run_that_starts_at_count_9():
+    time = np.arange(0, 1.1e-6, 0.5e-9)
+    cycle = np.floor((time * 1e9 - 5) / 100).astype(int)
+    vout = 0.9 - 0.03 * (9 + np.clip(cycle - 2, 0, 7))
+    levels = model_bench.read_levels(time, vout, 9, 16)
+    assert sorted(levels) == list(range(9, 17))
+    assert levels[9] == pytest.approx(0.9 - 0.27)
+    assert levels[16] == pytest.approx(0.9 - 0.48)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_levels(time, vout, 0, 16)
 
 
 def test_results_are_decoded_msb_first():

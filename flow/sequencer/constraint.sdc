@@ -18,10 +18,10 @@ set_load 0.010 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 6.0 [get_ports above]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports above]
 
-# start and rst_n are taken to change within 10 ns after clk rises, half a period away from
-# the falling edge at which the registers act. This also times recovery and removal.
-set_input_delay -clock clk -max 10.0 [get_ports {start rst_n}]
-set_input_delay -clock clk -min 0.0 [get_ports {start rst_n}]
+# start, rst_n and the count range are taken to change within 10 ns after clk rises, half a period
+# away from the falling edge at which the registers act. This also times recovery and removal.
+set_input_delay -clock clk -max 10.0 [get_ports {start rst_n first[*] last[*]}]
+set_input_delay -clock clk -min 0.0 [get_ports {start rst_n first[*] last[*]}]
 
 # column inputs sampled on the rising edge
 set_output_delay -clock clk -max 2.0 [get_ports {tm x[*]}]
