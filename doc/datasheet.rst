@@ -164,7 +164,7 @@ and the comparator's bit of the read before is still held.
      - the bit of count result_count, valid for one cycle while result_valid is high
    * - done
      - out
-     - high once the bit of count 16 is out, until the next run
+     - high once the bit of the last count is out, until the next run
 
 A whole run takes 20 cycles. On the falling edge that takes start, the sequencer raises tm and
 every word line with d at 0, so the next write window clears all sixteen cells, and the read window
@@ -177,11 +177,13 @@ run of one count takes four cycles.
 
 The row inputs change a few hundred picoseconds after a falling edge twice in a run, against the
 5 ns hold of the pin table: they rise during the dummy read's hold, when every cell has just been
-cleared so no plate can move, and fall after the last read, whose result was taken with tm low.
+cleared so no plate can move, and fall in the hold of the read after the last one, which tm, low
+by then, leaves without a decision.
 
 The sequencer closes its timing through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) corners with a 5% derate: 302 cells, no routing violation, 2.949 ns of
-setup slack (write window at the slow corner) and 0.129 ns of hold slack (``make seqflow``).
+and fast (1.32 V, -40 C) corners with a 5% derate: 408 cells, no routing violation, 2.920 ns of
+setup slack (write window at the slow corner) and 0.127 ns of hold slack (``make seqflow``, and
+the seqflow bench in CI).
 
 Production test
 ---------------
@@ -233,12 +235,12 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - 28.5 to 31.5 mV
      - extracted op-amp
    * - deviation from the best-fit line, counts 0 to 16
-     - 0.019 count
+     - 0.017 count
      - ff_hot
      - 0.3 count
      - extracted op-amp
    * - the same, 10 mismatch samples
-     - 0.020 count
+     - 0.019 count
      - tt, sample 6
      - 0.3 count
      - extracted op-amp
@@ -385,7 +387,7 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - 0; 0
      - RTL and model
    * - sequencer through the stock flow: violations, setup and hold slack
-     - 0, 2.949 ns, 0.129 ns
+     - 0, 2.920 ns, 0.127 ns
      - slow and fast
      - 0, 0 ns, 0 ns
      - routed netlist
@@ -398,7 +400,8 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
 The drawn op-amp also passes its own sign-off, ``signoff run signoff/opamp.toml``: zero DRC
 errors, an LVS match, and its unity-gain loop on the extracted netlist at tt, ss_cold and ff_hot.
 
-CI run: ``.ci/run`` on a clean clone with an empty HOME, on an 8-core machine.
+CI run: ``.ci/run`` at commit 27e92e5 on a clean clone with an empty HOME, on an 8-core machine
+(27 min 36 s).
 
 Model
 -----
@@ -460,8 +463,8 @@ step. The bench then runs the model in Icarus and the transistor column in ngspi
 the sequencer's RTL, and compares the seventeen levels. The transistor column reads counts 0 to 8
 and 9 to 16 in two runs side by side, each started by the sequencer at its first count.
 
-Long records run on the model (``make model-records``, with the parameters of the ``make model``
-run at tt):
+Long records run on the model (``make model-records`` at commit 27e92e5, with the parameters of
+the ``make model`` run at tt):
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +509,7 @@ The model against the transistors at the other corners (``make model-corners``):
      - 26.99 mV
      - 3.89 ns
    * - ff_hot
-     - 0.012 count
+     - 0.013 count
      - 0
      - 32.98 mV
      - 2.43 ns
@@ -521,7 +524,8 @@ The model against the transistors at the other corners (``make model-corners``):
      - 26.98 mV
      - 3.19 ns
 
-The row at tt is from ``make model``; the other corners are from one run of ``make model-corners``.
+The row at tt is from ``make model``, the other corners from one run of ``make model-corners``, both
+at commit 27e92e5.
 Each corner's own supply sets the step (1.08 V at ss_cold, sf_cold and fs_hot, 1.32 V at ff_hot).
 
 Noise

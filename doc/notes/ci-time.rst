@@ -1,0 +1,26 @@
+CI over 30 minutes with the model bench
+=======================================
+
+With the model bench and the sequencer's flow added, ``.ci/run`` took 34 min 34 s, and 35 min
+28 s after the benches were listed longest first in signoff/olivecolumn.toml, which does not set
+the order. signoff starts runs
+in the order of the rows, and the included locked rows come first: the column bench's fifteen runs
+(about 10 minutes each) fill the eight cores in two waves, the offset, settle, loop and power runs
+queue behind them, and the model bench, a single run of about 9.5 minutes, started 23 minutes into
+the run and ended last. The planted fault on the model's step then reran the whole block set for
+another 87 s after the sign-off.
+
+The changes that brought it back:
+
+- the model bench runs its three block decks side by side, and reads its transistor ramp in two
+  halves side by side (counts 0 to 8 and 9 to 16), each started by the sequencer at its first
+  count, which the sequencer now takes as an input: 5.5 minutes instead of 9.5
+- the model's step has a bench of its own (model_step: the netlist and the loop block run), so
+  its planted fault reruns in seconds
+- the second test-mode bit at the low end of the range is taken on the ramp's read of count 15,
+  and the second count-0 bit on a readback of a cell that holds 0, so the column bench has no
+  extra reads (37 cycles instead of 39)
+- the two sign-off configurations run side by side
+
+A run with all of these but the two halves took 32 min 24 s, and the run with the halves
+27 min 36 s.

@@ -109,7 +109,14 @@ run with:
 | `make biasstart-slow` | the 200 us supply ramp (doc/notes/biasgen-startup.rst) |
 | `make generate` | types out the parent netlists and the generated benches again |
 
-CI_TIME_LINE
+In the last CI run (commit 27e92e5), on a clean clone with an empty HOME on an 8-core machine,
+`.ci/run` took 27 min 36 s (205 CPU minutes), within the 30 minutes that CI aims at. The column
+bench is most of it: 15 runs (five corners and ten mismatch samples) of about 9.5 minutes of one
+core each (572 s at tt with the extracted op-amp), with reltol at 1e-4, which nearly doubles its
+run time against ngspice's default. The model bench comes next, 5.5 minutes on two cores, because
+it reads its transistor ramp in two halves side by side. signoff starts runs in the order of the
+rows, and the locked rows put the model after the column's two waves of runs, so the model's run
+time adds to the end of CI almost in full.
 
 ## Layout of the project
 
