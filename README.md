@@ -110,7 +110,8 @@ run with:
 | `make generate` | types out the parent netlists and the generated benches again |
 
 In the last CI run (commit 27e92e5), on a clean clone with an empty HOME on an 8-core machine,
-`.ci/run` took 27 min 36 s (205 CPU minutes), within the 30 minutes that CI aims at. The column
+`.ci/run` took 27 min 36 s (205 CPU minutes), within the 30 minutes that CI aims at; a run at
+commit 4edc28e, which changed only documents, took 28 min 36 s with the same figures. The column
 bench is most of it: 15 runs (five corners and ten mismatch samples) of about 9.5 minutes of one
 core each (572 s at tt with the extracted op-amp), with reltol at 1e-4, which nearly doubles its
 run time against ngspice's default. The model bench comes next, 5.5 minutes on two cores, because
@@ -123,7 +124,7 @@ time adds to the end of CI almost in full.
 | folder | contents |
 |---|---|
 | spice/ | one block a file; chargeamp.spice and olivecolumn.spice are typed out by scripts/netlists.py |
-| tb/ | ngspice benches and the Icarus benches of the sequencer and the model; column, offset, settle, power, offcur and model/column are typed out by scripts/benches.py; tb/model/ holds the model bench's decks |
+| tb/ | ngspice benches and the Icarus benches of the sequencer and the model; column, offset, settle, power, offcur and the model bench's two column halves are typed out by scripts/benches.py; tb/model/ holds the model bench's decks |
 | rtl/ | sequencer.sv, the synthesisable test sequencer |
 | model/ | the real-number model: olivecolumn.sv and its synthesisable weight latches, olivecolumn_cells.sv |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
