@@ -111,7 +111,8 @@ run with:
 
 In the last CI run (commit 27e92e5), on a clean clone with an empty HOME on an 8-core machine,
 `.ci/run` took 27 min 36 s (205 CPU minutes), within the 30 minutes that CI aims at; a run at
-commit 4edc28e, which changed only documents, took 28 min 36 s with the same figures. The column
+commit 4edc28e, which changed only documents, took 28 min 36 s, and fourteen rows compared
+between the two runs gave the same figures. The column
 bench is most of it: 15 runs (five corners and ten mismatch samples) of about 9.5 minutes of one
 core each (572 s at tt with the extracted op-amp), with reltol at 1e-4, which nearly doubles its
 run time against ngspice's default. The model bench comes next, 5.5 minutes on two cores, because
