@@ -109,8 +109,8 @@ run with:
 | `make biasstart-slow` | the 200 us supply ramp (doc/notes/biasgen-startup.rst) |
 | `make generate` | types out the parent netlists and the generated benches again |
 
-In the last CI run (commit 27e92e5), on a clean clone with an empty HOME on an 8-core machine,
-`.ci/run` took 27 min 36 s (205 CPU minutes), within the 30 minutes that CI aims at; a run at
+In the CI run at commit 27e92e5, on a clean clone with an empty HOME on an 8-core machine,
+`.ci/run` took 27 min 36 s (205 CPU minutes), within the 30 minutes that CI aims at; a later run at
 commit 4edc28e, which changed only documents, took 28 min 36 s, and fourteen rows compared
 between the two runs gave the same figures. The column
 bench is most of it: 15 runs (five corners and ten mismatch samples) of about 9.5 minutes of one
