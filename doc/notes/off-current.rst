@@ -5,7 +5,8 @@ The stretch row holds the op-amp's supply current between windows under 2 uA at 
 and 85 C. It reads 4.63 uA on the extracted op-amp in CI and 4.02 uA on the schematic (offcur
 bench, ff_hot). Every current path is cut by a minimum-length switch, so the switches' channel
 leakage was the first suspect. Three lengths of all seven cut switches (xsref, xsbn, xstail, xs5,
-xs8, xs9 and xs10) were run on the schematic at ff_hot:
+xs8, xs9 and xs10) were run on the schematic at ff_hot, each in a copy of the project with
+``signoff sim signoff/olivecolumn.toml offcur --corner ff_hot --schematic``:
 
 =====================  =================
 cut switch length      off current
