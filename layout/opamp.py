@@ -17,14 +17,14 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 ROWS = [
     ("n1", 0.0, "t", 0, [
         ("m10a", "nmos", 1.0, 5.0, "s10 s10 out s10 out s10 out s10 out s10", "* " + "vbn " * 8, ""),  # xm10, dummy
-        ("taila", "nmos", 1.0, 5.0, "vss dtail", "vbn", ""),  # xtail
+        ("taila", "nmos", 1.0, 5.0, "vss dtail vss", "vbn vbn", ""),  # xtail
         ("nbn", "nmos", 1.0, 5.0, "vss abn", "vbn", ""),  # xnbn
-        ("tailb", "nmos", 1.0, 5.0, "dtail vss", "vbn", ""),  # xtail
+        ("tailb", "nmos", 1.0, 5.0, "vss dtail vss", "vbn vbn", ""),  # xtail
         ("m10b", "nmos", 1.0, 5.0, "s10 out s10 out s10 out s10 out s10 s10", "vbn " * 8 + "*", ""),  # xm10, dummy
     ]),
     ("n2", 11.5, "t", 1, [
-        ("pair", "nmos", 1.0, 4.0, "d1 d1 tail o1 tail d1 d1", "* inn inp inp inn *", "ttbbtt"),  # xin1 xin2
-        ("stail", "nmos", 0.13, 6.0, "dtail tail", "en", ""),  # xstail
+        ("pair", "nmos", 1.4, 2.8, "d1 d1 tail o1 tail d1 d1", "* inn inp inp inn *", "ttbbtt"),  # xin1 xin2
+        ("stail", "nmos", 0.13, 6.0, "dtail tail dtail", "en en", ""),  # xstail
         ("m67", "nmos", 0.25, 4.0, "o2 o2 vss o2 vss d5", "* d5 d5 d5 d5", ""),  # dummy, xm7 x3, xm6
         ("rm2", "rppd", 3.0, 0.5, "c2 o2", "", ""),  # xrm2
         ("rm1", "rppd", 2.0, 0.5, "c1 o1", "", ""),  # xrm1
@@ -37,7 +37,7 @@ ROWS = [
     ("p", 41.0, "b", 0, [
         ("load", "pmos", 0.35, 7.5, "d1 d1 vdd o1 vdd d1 vdd o1 vdd d1 d1", "d1 " * 10, ""),  # xld1 xld2, abba abba
         ("s5", "pmos", 0.13, 4.0, "s5 vdd", "enb", ""),  # xs5
-        ("m5", "pmos", 0.35, 7.5, "s5 s5 d5 s5 d5 s5 s5", "* o1 o1 o1 o1 *", ""),  # xm5, dummies on s5
+        ("m5", "pmos", 0.35, 7.5, "s5 s5 d5 s5 s5", "* o1 o1 *", ""),  # xm5, dummies on s5
         ("m8", "pmos", 0.5, 10.0, "o2 s8 o2 s8", "vbp vbp vbp", ""),  # xm8
         ("s8", "pmos", 0.13, 9.0, "s8 vdd", "enb", ""),  # xs8
         ("m9", "pmos", 0.25, 10.0, "out " + "s9 out " * 8, "o2 " * 16, ""),  # xm9

@@ -11,11 +11,11 @@ module olivecolumn_model #(
     parameter real TauNs = 3.0,
     parameter real ComparatorOffsetV = 0.0,
     parameter real HysteresisV = 0.0,
-    parameter real EnableNs = 1.0,
-    parameter real PlatesUpNs = 10.0,
+    parameter real EnableNs = 12.0,
+    parameter real PlatesUpNs = 21.0,
     parameter real DecisionNs = 1.5,
-    parameter real HoldNs = 7.0,
-    parameter real EnableOffNs = 18.0,
+    parameter real HoldNs = 6.0,
+    parameter real EnableOffNs = 10.0,
     parameter real StepNs = 0.05
 ) (
     input  logic        clk,

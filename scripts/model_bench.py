@@ -251,6 +251,7 @@ def main() -> int:
     plates_up = crossing(time, xen, vdd / 2, True, rise)
     enable = crossing(time, en, vdd / 2, True, rise)
     hold = crossing(time, xen, vdd / 2, False, rise + HIGH_NS * 1e-9) - (rise + HIGH_NS * 1e-9)
+    disable = crossing(time, en, vdd / 2, False, rise + HIGH_NS * 1e-9) - (rise + HIGH_NS * 1e-9)
     tau, start = settling(time, vout, plates_up, full_at)
 
     # comparator at the count-0 level
@@ -265,6 +266,7 @@ def main() -> int:
         "Vdd": vdd, "Vcm": vcm_level, "CuOverCf": cu_over_cf, "LoopGain": loop_gain, "OffsetV": offset,
         "TauNs": tau * 1e9, "ComparatorOffsetV": comparator_offset, "HysteresisV": hysteresis,
         "PlatesUpNs": (start - rise) * 1e9, "HoldNs": hold * 1e9,
+        "EnableNs": (enable - rise) * 1e9, "EnableOffNs": disable * 1e9,
     }
     model_levels, model_bits = model_run(folder, parameters, levels_of)
 

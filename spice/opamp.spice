@@ -15,16 +15,16 @@ xdbn   abn en vbn vss sg13_lv_nmos w=1u l=0.13u      ; diode link, opens so vbn 
 xcbn   vbn vss cap_cmim w=20u l=20u                  ; 0.6 pF hold, the output load gates hang on vbn
 
 * first stage
-xtail  dtail vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ; 40 uA, two fingers of the diode
-xstail tail en dtail vss sg13_lv_nmos w=6u l=0.13u   ; series cut of the tail
-xin1   d1 inn tail vss sg13_lv_nmos w=8u l=1u ng=2 ; long, so gm1 and the crossover sit well below the d1 and d5 mirror poles; 8 um2 keeps 1.4 mV avt sigma
-xin2   o1 inp tail vss sg13_lv_nmos w=8u l=1u ng=2 ; matches xin1
+xtail  dtail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 ; 80 uA, four fingers of the diode; the slew of the return sets it
+xstail tail en dtail vss sg13_lv_nmos w=12u l=0.13u  ; series cut of the tail
+xin1   d1 inn tail vss sg13_lv_nmos w=5.6u l=1.4u ng=2 ; half the w/l at twice the current keeps gm1 and the crossover; 8 um2 keeps 1.4 mV avt sigma
+xin2   o1 inp tail vss sg13_lv_nmos w=5.6u l=1.4u ng=2 ; matches xin1
 xld1   d1 d1 vdd vdd sg13_lv_pmos w=30u l=0.35u ng=4 ; wide for low vsg, the pair keeps 0.2 V at ss_cold
 xld2   o1 d1 vdd vdd sg13_lv_pmos w=30u l=0.35u ng=4 ; matches xld1
 
 * second stage, non-inverting
 xs5    s5 enb vdd vdd sg13_lv_pmos w=4u l=0.13u      ; series cut of the input branch
-xm5    d5 o1 s5 vdd sg13_lv_pmos w=30u l=0.35u ng=4  ; 20 uA, same fingers and density as the mirror
+xm5    d5 o1 s5 vdd sg13_lv_pmos w=15u l=0.35u ng=2  ; 20 uA, half a mirror device, so o1 sits at d1
 xm6    d5 d5 vss vss sg13_lv_nmos w=4u l=0.25u       ; mirror diode, short so the d5 pole stays high
 xm7    o2 d5 vss vss sg13_lv_nmos w=12u l=0.25u ng=3  ; 60 uA into o2, three fingers of the diode
 xs8    s8 enb vdd vdd sg13_lv_pmos w=9u l=0.13u      ; series cut of the load

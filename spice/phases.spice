@@ -15,13 +15,13 @@ xtwin twin twin_pre vdd vss sg13g2_buf_1
 * decision hold
 * the plates stay up and vout stays driven for 4 ns after cclk rises, also with tm 0
 xdone done_n cclk twin vdd vss sg13g2_nor2_1
-xhold_delay done_n held vdd vss delay length=55u side=14u ; 4 ns or more at the fastest corner
+xhold_delay done_n held vdd vss delay length=42u side=14u ; 4 ns or more at the fastest corner
 xhold hold done_n held vdd vss sg13g2_or2_1
 
 * return to vcm
-* xen drops the plates when the hold ends, and the op-amp, still amplifying, brings out back to
-* vcm through cf before az closes, so the vcm pin never takes the count's charge
-xreturn_delay hold return_late vdd vss delay length=55u side=14u ; covers the slew of a count-16 return
+* xen drops the plates when the hold ends and az closes just after, so the op-amp brings out back
+* to vcm in unity gain, where it settles fastest; en falls at the end of the return and rst closes after it
+xreturn_delay hold return_late vdd vss delay length=40u side=14u ; covers the slew of a count-16 return and its settling
 xreturn returned hold return_late vdd vss sg13g2_or2_1
 
 * write window, open once the plates are down
@@ -40,13 +40,13 @@ xrst_a rst_mid rst_pre vdd vss sg13g2_inv_1
 xrst rst rst_mid vdd vss sg13g2_inv_2                    ; switch gates
 xrstb rstb rst_pre vdd vss sg13g2_inv_1
 
-* bias enable, raised by rst opening and dropped after the unity-gain settling that follows az closing
-* the op-amp goes off with out at vcm and its inner nodes at their working levels, so every wake starts from the same state
-xrst_delay rst rst_d2 vdd vss delay
+* bias enable, raised a start delay after rst opens and dropped at the end of the return
+* the start delay repeats the hold and return delays behind clk's falling edge, so the window
+* stays shorter than clk's high time at every corner
+xstart_hold rst start_held vdd vss delay length=42u side=14u       ; copy of the hold delay
+xstart_return start_held rst_d2 vdd vss delay length=40u side=14u ; copy of the return delay
 xrst_n rst_late_n rst_d2 vdd vss sg13g2_inv_1
-xsettle_delay returned settle_late vdd vss delay length=35u side=14u
-xsettle settle returned settle_late vdd vss sg13g2_or2_1
-xen_pre en_pre_n rst_late_n ck_n settle vdd vss sg13g2_o21ai_1
+xen_pre en_pre_n rst_late_n ck_n returned vdd vss sg13g2_o21ai_1
 xen_mid en_mid en_pre_n vdd vss sg13g2_inv_2
 xen_a en_a en_mid vdd vss sg13g2_inv_2
 xen en en_a vdd vss sg13g2_inv_4                         ; op-amp switch gates
@@ -63,7 +63,8 @@ xrc_keep rc_keep en en_late vdd vss sg13g2_or2_1
 xrc_clear rc vdd rc_keep vdd vss sg13g2_einvn_2          ; an nmos pull-down while rc_keep is low
 xth_n th_n rc vdd vss sg13g2_inv_2                       ; its threshold moves less over the corners than inv_1's
 xth th th_n vdd vss sg13g2_inv_1
-xaz_pre az_pre returned th vdd vss sg13g2_nand2_1
+xaz_hold hold az_hold vdd vss delay
+xaz_pre az_pre en_late th az_hold vdd vss sg13g2_nand3_1
 xaz_a az_mid az_pre vdd vss sg13g2_inv_1
 xaz az az_mid vdd vss sg13g2_inv_2                       ; switch gates
 xazb azb az_pre vdd vss sg13g2_inv_1

@@ -27,8 +27,10 @@ module model_ramp;
         .TauNs(TauNs),
         .ComparatorOffsetV(ComparatorOffsetV),
         .HysteresisV(HysteresisV),
+        .EnableNs(EnableNs),
         .PlatesUpNs(PlatesUpNs),
-        .HoldNs(HoldNs)
+        .HoldNs(HoldNs),
+        .EnableOffNs(EnableOffNs)
     ) column (
         .clk(clk),
         .tm(tm),

@@ -22,8 +22,10 @@ module model_records;
         .TauNs(TauNs),
         .ComparatorOffsetV(ComparatorOffsetV),
         .HysteresisV(HysteresisV),
+        .EnableNs(EnableNs),
         .PlatesUpNs(PlatesUpNs),
         .HoldNs(HoldNs),
+        .EnableOffNs(EnableOffNs),
         .StepNs(0.25)
     ) column (
         .clk(clk),

@@ -104,6 +104,8 @@ let after_clk = 1
 let skew = 0
 let en_high = 0
 let xen_after_en = 0
+let decision = 1
+let valid = 1
 
 * edges of each cycle
 let k = 0
@@ -238,6 +240,10 @@ while k lt cycles
   if delay gt en_high
     let en_high = delay
   end
+  let delay = xen_fall - en_rise
+  if delay lt valid
+    let valid = delay
+  end
 
   * complementary pairs
   let worst = abs(rstb_rise - rst_fall)
@@ -269,6 +275,10 @@ while k lt cycles
     let delay = xen_fall - cclk_rise
     if delay lt after_cclk
       let after_cclk = delay
+    end
+    let delay = cclk_rise - en_rise
+    if delay lt decision
+      let decision = delay
     end
     if k lt (cycles - 1)
       meas tran cclk_fall when v(cclk)=$&half fall=1 td=$&t_fall > /dev/null
@@ -329,6 +339,8 @@ let hold_after_clk_ns = 1e9 * after_clk
 let pair_skew_ns = 1e9 * skew
 let xen_after_en_ns = 1e9 * xen_after_en
 let en_high_ns = 1e9 * en_high
+let decision_ns = 1e9 * decision
+let valid_ns = 1e9 * valid
 let gap_wen_rst_ns = 1e9 * gap_wen_rst
 let gap_rst_en_ns = 1e9 * gap_rst_en
 let gap_az_xen_ns = 1e9 * gap_az_xen
@@ -346,6 +358,8 @@ echo "hold_after_clk_ns = $&hold_after_clk_ns"
 echo "pair_skew_ns = $&pair_skew_ns"
 echo "xen_after_en_ns = $&xen_after_en_ns"
 echo "en_high_ns = $&en_high_ns"
+echo "decision_ns = $&decision_ns"
+echo "valid_ns = $&valid_ns"
 echo "gap_wen_rst_ns = $&gap_wen_rst_ns"
 echo "gap_rst_en_ns = $&gap_rst_en_ns"
 echo "gap_az_xen_ns = $&gap_az_xen_ns"
