@@ -1,11 +1,13 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MODEL_RUN := build/model/spec/model/tt
+MODEL_PARAMS := $(MODEL_RUN)/model_params.svh
 
 .PHONY: column test pytest gds signoff model model-corners model-records sequencer seqflow datasheet biasstart-slow crossings generate clean
 
 # the whole column at tt: its levels, errors, step and linearity
-column:
+column: gds
 	signoff sim signoff/olivecolumn.toml column --corner tt --samples 0
 
 test: pytest gds signoff
@@ -17,7 +19,7 @@ gds:
 	$(PYTHON) layout/opamp.py build/gds/opamp.gds
 
 # the configurations run side by side, each in its own build/signoff folder, and print in turn
-signoff:
+signoff: gds
 	@mkdir -p build
 	@for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -73,11 +75,13 @@ model-corners: gds
 		grep -q "^row model, m.* at $$corner" build/model-corners/$$corner.txt || { echo "model at $$corner gave no figure"; exit 1; }; \
 	done
 
+$(MODEL_PARAMS):
+	$(MAKE) model
+
 # every weight pattern, 100000 seeded random pairs and the supply sweep, on the model with the
-# parameters of the last `make model`
-model-records:
-	@test -f build/model/spec/model/tt/model_params.svh || { echo "run make model first"; exit 1; }
-	iverilog -g2012 -Wall -I build/model/spec/model/tt -o build/model/records.vvp \
+# parameters of the last `make model`, which runs first where there is none
+model-records: $(MODEL_PARAMS)
+	iverilog -g2012 -Wall -I $(MODEL_RUN) -o build/model/records.vvp \
 		model/olivecolumn_cells.sv model/olivecolumn.sv tb/model_records.sv
 	vvp -n build/model/records.vvp +patterns +random +seed=1 +pairs=100000 +supply
 

@@ -1,7 +1,10 @@
-biasgen start-up on a 10 us supply ramp
+biasgen start-up on a supply ramp
+
+* ramp time; a row sets another with at = {ramp = ...}
+.param ramp=10u
 
 * supply ramp
-vsupply supply 0 pwl(0 0 10u {vdd})
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 10
 vss vss 0 0
 
@@ -32,15 +35,17 @@ xpbn_gate vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u
 xm8_gate vdd vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3
 
 .option method=gear reltol=1e-4 klu
+.tran 5n {ramp + 20u}
 
 .control
 save i(vleg) i(vidd) v(iref) v(en) v(vbp) v(vdd) v(xbias.vn) v(xbias.vcas) v(xbias.vs)
-tran 5n 30u
+run
 
 * leg current late in each bias window, 45 ns after en rises
 let period = 100n
 let phase = 95n
-let cycles = 300
+let finish = time[length(time) - 1]
+let cycles = floor(finish/period + 0.5)
 let il = vector(cycles)
 let k = 0
 while k lt cycles
@@ -53,7 +58,8 @@ end
 
 * final values over the last ten cycles
 let leg_ua = mean(il[cycles-10,cycles-1])
-meas tran charge integ i(vidd) from=29u to=30u > /dev/null
+let tail_start = finish - 1u
+meas tran charge integ i(vidd) from=$&tail_start to=$&finish > /dev/null
 let idd_ua = charge/1u*1e6
 
 * first window whose leg current lies within 5% of the final value
