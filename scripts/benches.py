@@ -1,5 +1,5 @@
-"""Types out the column's transient benches (tb/column.sp, offset.sp, settle.sp, power.sp, offcur.sp and
-the model bench's column halves) from their read sequences."""
+"""Types out the column's transient benches (tb/column.sp, offset.sp, settle.sp, power.sp, offcur.sp,
+slowrate.sp, drift.sp and the model bench's column halves) from their read sequences."""
 
 import sys
 from dataclasses import dataclass, field
@@ -20,6 +20,16 @@ SAMPLE_BEFORE_FALL_NS = 1.0
 DECISION_AFTER_FALL_NS = 45.0
 LONG_HIGH_NS = 500.0
 
+# clk low of the slowest named read rate, 1 MHz
+SLOW_LOW_NS = 950.0
+
+# the drift bench's off phase outlasts its last sample, 1 us after en falls
+DRIFT_LOW_NS = 1100.0
+DRIFT_AFTER_NS = (33, 100, 300, 1000)
+
+# nets of the op-amp that hold or float between windows
+HELD_LINES = ("vbn", "vbp", "s10", "d1", "d5", "o2")
+
 # written pattern, row 0 first
 PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1]
 
@@ -33,6 +43,7 @@ class Cycle:
     expect: int | None = None
     kind: str = "read"
     high_ns: float = HIGH_NS
+    low_ns: float = PERIOD_NS - HIGH_NS
     test: bool = False
     threshold: float = 0.0
     writes: list[tuple[int, int]] = field(default_factory=list)
@@ -112,11 +123,22 @@ def offcur_cycles() -> list[Cycle]:
     ]
 
 
+def slowrate_cycles(low_ns: float = SLOW_LOW_NS) -> list[Cycle]:
+    everything = thermometer(ROWS)
+    return [
+        Cycle(kind="warmup", writes=[(everything, 1)]),
+        Cycle(kind="warmup"),
+        Cycle(expect=0, kind="fast"),
+        Cycle(inputs=thermometer(16), expect=16, kind="before_off", low_ns=low_ns),
+        Cycle(expect=0, kind="slow"),
+    ]
+
+
 def starts(cycles: list[Cycle]) -> list[float]:
     times, now = [], 5.0
     for cycle in cycles:
         times.append(now)
-        now += cycle.high_ns + (PERIOD_NS - HIGH_NS)
+        now += cycle.high_ns + cycle.low_ns
     times.append(now)
     return times
 
@@ -148,7 +170,8 @@ def logic(bit: int) -> str:
     return "{vdd}" if bit else "0"
 
 
-def stimulus(cycles: list[Cycle]) -> list[str]:
+def stimulus(cycles: list[Cycle], copies: tuple[str, ...] = ("",)) -> list[str]:
+    """Sources of the read sequence; each column copy gets its own drivers, its nets named with the copy's suffix."""
     begin = starts(cycles)
     clock, test_mode, data, threshold = Wave(), Wave(), Wave(), Wave("{vth0}")
     rows = [Wave() for _ in range(ROWS)]
@@ -173,9 +196,11 @@ def stimulus(cycles: list[Cycle]) -> list[str]:
                     words[row].set(begin_word + WORD_PULSE_NS, "0")
 
     def driven(name: str, wave: Wave) -> list[str]:
-        return [f"v{name}_source {name}_source 0 {wave.pwl()}",
-                f"r{name} {name}_source {name} 1k",
-                f"x{name}_wire {name} 0 cparasitic c=10f"]
+        lines = [f"v{name}_source {name}_source 0 {wave.pwl()}"]
+        for copy in copies:
+            lines += [f"r{name}{copy} {name}_source {name}{copy} 1k",
+                      f"x{name}{copy}_wire {name}{copy} 0 cparasitic c=10f"]
+        return lines
 
     # a 1 kOhm driver into 10 fF of wire also keeps each input node's time constant well above
     # the step that ngspice can take, where 100 Ohm into a bare gate stopped a mismatch run
@@ -190,19 +215,36 @@ def stimulus(cycles: list[Cycle]) -> list[str]:
     lines.append("")
     lines.append("* tester threshold through the tester's impedance")
     lines.append(f"vth_source vth_source 0 {threshold.pwl()}")
-    lines.append("rth vth_source vth 1k")
+    lines += [f"rth{copy} vth_source vth{copy} 1k" for copy in copies]
     return lines
 
 
-def harness(title: str, cycles: list[Cycle], metered: bool = False) -> list[str]:
-    rows = " ".join(f"x{row}" for row in range(ROWS))
-    words = " ".join(f"wl{row}" for row in range(ROWS))
+def held_column() -> list[str]:
+    """The column with the op-amp's en tied high and enb low, every other block as switched."""
+    switched = "xamp col vcm vout vout rst rstb az azb en enb iref vdd vss chargeamp"
+    text = netlists.olivecolumn("olivecolumn_held")
+    if switched not in text:
+        raise ValueError("the column's charge amplifier line has changed; update held_column")
+    text = text.replace(switched, "xamp col vcm vout vout rst rstb az azb vdd vss iref vdd vss chargeamp")
+    return text.splitlines()[2:]
+
+
+def column_pins(copy: str = "") -> str:
+    rows = " ".join(f"x{row}{copy}" for row in range(ROWS))
+    words = " ".join(f"wl{row}{copy}" for row in range(ROWS))
+    return f"clk{copy} tm{copy} d{copy} vcm{copy} vth{copy} vout{copy} above{copy} {rows} {words}"
+
+
+def harness(title: str, cycles: list[Cycle], metered: bool = False, held: bool = False) -> list[str]:
     lines = [title, NOTE, "", ".include spice/chargeamp.spice"]
     if metered:
         lines += ["* the column with its charge amplifier on a supply of its own"]
         lines += netlists.olivecolumn("olivecolumn_metered", "vdda").splitlines()[2:]
     else:
         lines += [".include spice/olivecolumn.spice", ""]
+    if held:
+        lines += ["* the column with the op-amp's bias held on"]
+        lines += held_column()
     lines += [
         ".param vcm0={0.75*vdd} vth0={0.75*vdd}",
         "",
@@ -210,18 +252,31 @@ def harness(title: str, cycles: list[Cycle], metered: bool = False) -> list[str]
         "vdd vdd 0 {vdd}",
         "vcm_source vcm_source 0 {vcm0}",
         "rcm vcm_source vcm 1k",
-        "",
     ]
-    lines += stimulus(cycles)
+    if held:
+        lines.append("rcm_held vcm_source vcm_held 1k")
+    lines.append("")
+    lines += stimulus(cycles, ("", "_held") if held else ("",))
     lines += [
         "",
         "* column, with the next stage's 0.5 pF on vout",
-        f"xdut clk tm d vcm vth vout above {rows} {words} vdd 0 olivecolumn"
+        f"xdut {column_pins()} vdd 0 olivecolumn"
         if not metered else
-        f"xdut clk tm d vcm vth vout above {rows} {words} vdd 0 vdda olivecolumn_metered",
+        f"xdut {column_pins()} vdd 0 vdda olivecolumn_metered",
         "xload vout 0 cap_cmim w=18u l=18u",
         "xabove_load above 0 cparasitic c=10f",
         "",
+    ]
+    if held:
+        lines += [
+            "* the same column with its bias held on, on a supply of its own, driven and loaded alike",
+            "vdd_held vdd_held 0 {vdd}",
+            f"xheld {column_pins('_held')} vdd_held 0 olivecolumn_held",
+            "xload_held vout_held 0 cap_cmim w=18u l=18u",
+            "xabove_load_held above_held 0 cparasitic c=10f",
+            "",
+        ]
+    lines += [
         "* the op-amp's inner nodes float between windows, so a 1 TOhm shunt gives them a dc path for the",
         "* operating point, and itl1=1000 lets it converge at ss_cold, where the delay cells' rc nodes",
         "* left the matrix singular at the default count; reltol=1e-4 keeps gear from stalling on a time step too small",
@@ -273,10 +328,13 @@ def settle_deck() -> str:
     begin = starts(cycles)
     end = begin[-1]
     lines = harness("olivecolumn: settling of the 0 to 16, 16 to 0 and 0 to 8 transitions", cycles, metered=True)
+
+    # the final value is vout at clk's falling edge, where the comparator decides, and not a fixed
+    # time after en, because en rises a corner-dependent delay after clk
     lines += [
         "",
         ".control",
-        "save v(vout) v(vdd) v(xdut.en) v(xdut.az) i(vdda)",
+        "save v(vout) v(vdd) v(clk) v(xdut.en) v(xdut.az) i(vdda)",
         f"tran 0.5n {end:g}n",
         "let step = v(vdd)[0]/40",
         "let half = v(vdd)[0]/2",
@@ -289,10 +347,10 @@ def settle_deck() -> str:
             "",
             f"* cycle {k}, count {cycle.expect}",
             f"meas tran en{k} when v(xdut.en)=$&half rise=1 td={begin[k]:g}n",
+            f"meas tran fall{k} when v(clk)=$&half fall=1 td={begin[k]:g}n",
             f"let early = en{k} + 40n",
-            f"let late = en{k} + {LONG_HIGH_NS - 10:g}n",
             f"meas tran at40_{k} find v(vout) at=$&early",
-            f"meas tran final{k} find v(vout) at=$&late",
+            f"meas tran final{k} find v(vout) at=$&fall{k}",
             f"let err{k} = abs(at40_{k} - final{k})/step",
             f"if err{k} gt err_count",
             f"  let err_count = err{k}",
@@ -344,14 +402,20 @@ def settle_deck() -> str:
 def power_deck() -> str:
     cycles = power_cycles()
     begin = starts(cycles)
-    lines = harness("olivecolumn: supply current at 10 MHz, counts 16 and 0 alternating", cycles)
+    lines = harness("olivecolumn: supply current at 10 MHz, counts 16 and 0 alternating, switched and held bias",
+                    cycles, held=True)
     lines += [
         ".control",
-        "save i(vdd)",
+        "save i(vdd) i(vdd_held)",
         f"tran 0.5n {begin[-1]:g}n",
         f"meas tran idd avg i(vdd) from={begin[2]:g}n to={begin[-1]:g}n",
+        f"meas tran idd_held avg i(vdd_held) from={begin[2]:g}n to={begin[-1]:g}n",
         "let idd_ua = -1e6*idd",
+        "let idd_held_ua = -1e6*idd_held",
+        "let saving_ratio = idd/idd_held",
         'echo "idd_ua = $&idd_ua"',
+        'echo "idd_held_ua = $&idd_held_ua"',
+        'echo "saving_ratio = $&saving_ratio"',
         "wrdata power.data i(vdd)",
         ".endc",
         ".end",
@@ -396,6 +460,81 @@ def offcur_deck() -> str:
         "",
     ]
     return "\n".join(lines)
+
+
+def slowrate_deck(title: str = "olivecolumn: count-0 read after a count-16 read and the 1 MHz off phase",
+                  low_ns: float = SLOW_LOW_NS, after_ns: tuple[int, ...] = (33,)) -> str:
+    cycles = slowrate_cycles(low_ns)
+    begin = starts(cycles)
+    fast, before_off, slow = (next(k for k, cycle in enumerate(cycles) if cycle.kind == kind)
+                              for kind in ("fast", "before_off", "slow"))
+    end = begin[slow] + cycles[slow].high_ns + 10
+    if max(after_ns) + 30 > low_ns:
+        raise ValueError("a held-line sample falls outside the off phase")
+    nets = [f"v(xdut.xamp.xamp.{net})" for net in HELD_LINES]
+    lines = harness(title, cycles)
+    lines += [
+        "",
+        ".control",
+        "save v(vout) v(vdd) v(clk) v(xdut.en) v(xdut.az) " + " ".join(nets),
+        f"tran 0.5n {end:g}n",
+        "let step = v(vdd)[0]/40",
+        "let half = v(vdd)[0]/2",
+        "",
+        "* count-0 levels at clk's falling edge, at 10 MHz and after the long off phase",
+        f"meas tran fall_fast when v(clk)=$&half fall=1 td={begin[fast]:g}n",
+        f"meas tran fall_slow when v(clk)=$&half fall=1 td={begin[slow]:g}n",
+        "meas tran zero_fast find v(vout) at=$&fall_fast",
+        "meas tran zero_slow find v(vout) at=$&fall_slow",
+        "let shift_count = abs(zero_slow - zero_fast)/step",
+        "let zero_fast_mv = 1e3*zero_fast",
+        "let zero_slow_mv = 1e3*zero_slow",
+        "",
+        "* off phase after the count-16 read",
+        f"meas tran en_off when v(xdut.en)=$&half fall=1 td={begin[before_off]:g}n",
+        f"meas tran en_wake when v(xdut.en)=$&half rise=1 td={begin[slow]:g}n",
+        "let off_ns = 1e9*(en_wake - en_off)",
+        "let on_end = en_off - 1n",
+        "let off_end = en_wake - 1n",
+    ]
+    for after in after_ns:
+        lines.append(f"let off{after} = en_off + {after}n")
+    for net, node in zip(HELD_LINES, nets):
+        lines.append(f"meas tran {net}_on find {node} at=$&on_end")
+        lines += [f"meas tran {net}_{after} find {node} at=$&off{after}" for after in after_ns]
+        lines.append(f"meas tran {net}_end find {node} at=$&off_end")
+
+    lines += [
+        "",
+        "* wake after the long off phase, as the settle bench reads it after a count-16 read",
+        "meas tran az_open when v(xdut.az)=$&half fall=1 td=$&en_wake",
+        "meas tran vout_open find v(vout) at=$&az_open",
+        "meas tran vout_high max v(vout) from=$&en_wake to=$&az_open",
+        "meas tran vout_low min v(vout) from=$&en_wake to=$&az_open",
+        "let wake_excursion_mv = 1e3*(vout_high - vout_open)",
+        "if (vout_open - vout_low) gt (vout_high - vout_open)",
+        "  let wake_excursion_mv = 1e3*(vout_open - vout_low)",
+        "end",
+        "",
+        'echo "shift_count = $&shift_count"',
+        'echo "wake_excursion_mv = $&wake_excursion_mv"',
+        'echo "zero_fast_mv = $&zero_fast_mv"',
+        'echo "zero_slow_mv = $&zero_slow_mv"',
+        'echo "off_ns = $&off_ns"',
+    ]
+    for net in HELD_LINES:
+        lines += [f"let {net}_on_mv = 1e3*{net}_on", f'echo "{net}_on_mv = $&{net}_on_mv"']
+        for after in after_ns:
+            name = f"{net}_off{after}_mv"
+            lines += [f"let {name} = 1e3*{net}_{after}", f'echo "{name} = $&{name}"']
+        lines += [f"let {net}_off_end_mv = 1e3*{net}_end", f'echo "{net}_off_end_mv = $&{net}_off_end_mv"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def drift_deck() -> str:
+    return slowrate_deck("olivecolumn: held lines over a 1.1 us off phase after a count-16 read",
+                         DRIFT_LOW_NS, DRIFT_AFTER_NS)
 
 
 # the model bench reads the ramp in two halves side by side, each from its own start
@@ -495,6 +634,8 @@ def main() -> None:
     (ROOT / "tb" / "settle.sp").write_text(settle_deck())
     (ROOT / "tb" / "power.sp").write_text(power_deck())
     (ROOT / "tb" / "offcur.sp").write_text(offcur_deck())
+    (ROOT / "tb" / "slowrate.sp").write_text(slowrate_deck())
+    (ROOT / "tb" / "drift.sp").write_text(drift_deck())
     for name in MODEL_HALVES:
         (ROOT / "tb" / "model" / f"{name}.sp").write_text(model_column_deck(name))
 

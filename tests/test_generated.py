@@ -18,7 +18,8 @@ def test_parent_netlists_are_current():
 def test_benches_are_current():
     for name, deck in [("column", benches.column_deck), ("offset", benches.offset_deck),
                        ("settle", benches.settle_deck), ("power", benches.power_deck),
-                       ("offcur", benches.offcur_deck)]:
+                       ("offcur", benches.offcur_deck), ("slowrate", benches.slowrate_deck),
+                       ("drift", benches.drift_deck)]:
         assert (ROOT / "tb" / f"{name}.sp").read_text() == deck(), name
     for name in benches.MODEL_HALVES:
         assert (ROOT / "tb" / "model" / f"{name}.sp").read_text() == benches.model_column_deck(name), name
@@ -48,3 +49,38 @@ def test_word_pulses_start_on_the_falling_clock_edge():
     first_rise = float(line.split("pwl(")[1].split()[2].rstrip("n"))
     first_fall_of_clock = 5 + benches.HIGH_NS
     assert first_rise == first_fall_of_clock
+
+
+def test_held_column_ties_only_the_amplifier_enable():
+    held = benches.held_column()
+    switched = netlists.olivecolumn("olivecolumn_held").splitlines()[2:]
+    changed = [(before, after) for before, after in zip(switched, held) if before != after]
+    assert len(held) == len(switched)
+    assert changed == [("xamp col vcm vout vout rst rstb az azb en enb iref vdd vss chargeamp",
+                        "xamp col vcm vout vout rst rstb az azb vdd vss iref vdd vss chargeamp")]
+
+
+def test_power_bench_runs_both_columns_alike():
+    deck = benches.power_deck().splitlines()
+    for net in ["clk", "x0", "wl15", "vcm", "vth"]:
+        assert any(line.split()[2:3] == [f"{net}_held"] for line in deck if line.startswith("r")), net
+    assert any(line.startswith("xheld ") and line.endswith(" vdd_held 0 olivecolumn_held") for line in deck)
+
+
+def test_slowrate_off_phase():
+    cycles = benches.slowrate_cycles()
+    begin = benches.starts(cycles)
+    before_off = next(k for k, cycle in enumerate(cycles) if cycle.kind == "before_off")
+    assert cycles[before_off].expect == 16
+    assert begin[before_off + 1] - begin[before_off] == benches.HIGH_NS + benches.SLOW_LOW_NS == 1000
+    assert cycles[before_off + 1].kind == "slow" and cycles[before_off + 1].expect == 0
+    fast = [k for k, cycle in enumerate(cycles) if cycle.kind == "fast"]
+    assert fast and all(begin[k + 1] - begin[k] == benches.PERIOD_NS for k in range(before_off))
+    assert all(cycle.expect in (None, 0) for cycle in cycles[:before_off])
+
+
+def test_drift_samples_lie_inside_the_off_phase():
+    assert max(benches.DRIFT_AFTER_NS) + 30 <= benches.DRIFT_LOW_NS
+    deck = benches.drift_deck()
+    for after in benches.DRIFT_AFTER_NS:
+        assert f'echo "vbn_off{after}_mv = $&vbn_off{after}_mv"' in deck
