@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MODEL_RUN := build/model/spec/model/tt
 MODEL_PARAMS := $(MODEL_RUN)/model_params.svh
 
-.PHONY: column test pytest gds signoff model model-corners model-records sequencer seqflow datasheet biasstart-slow crossings generate clean
+.PHONY: column test pytest gds signoff model model-corners model-records sequencer seqflow datasheet biasstart-slow crossings slowrate-sweep generate clean
 
 # the whole column at tt: its levels, errors, step and linearity
 column: gds
@@ -58,6 +58,17 @@ crossings: gds
 		true'
 	@echo "missed rows:"; grep -h "^row .*, missed" build/crossings/*.txt || echo "none"
 	@if ls build/crossings/*.failed > /dev/null 2>&1; then cat build/crossings/*.failed; exit 1; fi
+
+# the slow-rate read with clk low 150, 250, 450 and 950 ns at every corner, two runs at a time
+slowrate-sweep: gds
+	@rm -rf build/sweep && mkdir -p build/sweep
+	@for bench in slowrate_150 slowrate_250 slowrate_450 slowrate; do \
+		for corner in tt ss_cold ff_hot sf_cold fs_hot; do echo $$bench $$corner; done; \
+	done | xargs -L 1 -P 2 sh -c '\
+		signoff sim signoff/long/slowrate-sweep.toml $$0 --corner $$1 -j 1 --out build/sweep/$$0/$$1 \
+			> build/sweep/$$0.$$1.txt 2>&1; grep -h "^$$0 $$1:" build/sweep/$$0.$$1.txt \
+			|| { echo "$$0 at $$1 gave no figures"; touch build/sweep/failed; }'
+	@! test -f build/sweep/failed
 
 # block runs, the model and the sequencer-driven transistor column at tt, about 7 minutes of CPU
 model: gds

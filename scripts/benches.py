@@ -22,6 +22,7 @@ LONG_HIGH_NS = 500.0
 
 # clk low of the slowest named read rate, 1 MHz
 SLOW_LOW_NS = 950.0
+SWEEP_LOW_NS = (150, 250, 450)
 
 # the drift bench's off phase outlasts its last sample, 1 us after en falls
 DRIFT_LOW_NS = 1100.0
@@ -636,6 +637,9 @@ def main() -> None:
     (ROOT / "tb" / "offcur.sp").write_text(offcur_deck())
     (ROOT / "tb" / "slowrate.sp").write_text(slowrate_deck())
     (ROOT / "tb" / "drift.sp").write_text(drift_deck())
+    for low in SWEEP_LOW_NS:
+        (ROOT / "tb" / "sweep" / f"slowrate_{low}.sp").write_text(
+            slowrate_deck(f"olivecolumn: count-0 read after a count-16 read and a {low} ns off phase", float(low)))
     for name in MODEL_HALVES:
         (ROOT / "tb" / "model" / f"{name}.sp").write_text(model_column_deck(name))
 

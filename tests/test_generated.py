@@ -23,6 +23,9 @@ def test_benches_are_current():
         assert (ROOT / "tb" / f"{name}.sp").read_text() == deck(), name
     for name in benches.MODEL_HALVES:
         assert (ROOT / "tb" / "model" / f"{name}.sp").read_text() == benches.model_column_deck(name), name
+    for low in benches.SWEEP_LOW_NS:
+        deck = (ROOT / "tb" / "sweep" / f"slowrate_{low}.sp").read_text()
+        assert deck == benches.slowrate_deck(deck.splitlines()[0], float(low)), low
 
 
 def test_column_sequence():
