@@ -43,7 +43,8 @@ Pins
      - 1.08 to 1.32 V
    * - clk
      - in
-     - 10 MHz read clock, 50% duty; high is the read window
+     - read clock, high for 50 ns and low for 50 to 450 ns (10 MHz down to 2 MHz); the bias
+       window and the decision follow its high time
    * - x0 to x15
      - in
      - row inputs, stable from 2 ns before clk rises until 5 ns after it falls
@@ -65,7 +66,8 @@ Pins
      - tester threshold, decoupled on chip like vout
    * - vout
      - analog out
-     - output, valid from 40 ns after clk rises until clk falls, load up to 0.5 pF
+     - output, load up to 0.5 pF; holds the count from clk's falling edge until the plates drop
+       at least 4 ns later, and lies within 0.25 count of its final value 40 ns after en rises
    * - above
      - out
      - 1 when vout was above vth at the last test-mode decision, held until the next one
@@ -87,9 +89,12 @@ count 0 down to 0.35 vdd at count 16.
 Read cycle
 ----------
 
-The phase generator launches each edge from the one before it, so the order holds at every corner;
-the auto-zero interval is its one timed delay. Times are from the phases bench at tt on the
-schematic (``signoff sim signoff/olivecolumn.toml phases --corner tt --schematic``).
+The phase generator launches each edge from the one before it, so the order holds at every corner.
+The bias window opens a start delay after clk rises and closes shortly after clk falls. The start
+delay is made of copies of the decision hold and return delays, which follow clk's fall, so the
+window stays under clk's high time at every corner. Times are from the phases bench at tt on the
+schematic (``signoff sim signoff/olivecolumn.toml phases --corner tt``), and en is loaded by the
+drawn op-amp's switch gates.
 
 .. list-table::
    :header-rows: 1
@@ -98,30 +103,35 @@ schematic (``signoff sim signoff/olivecolumn.toml phases --corner tt --schematic
    * - Event
      - tt
    * - clk rises; the write window closes, then rst opens
-     - 0 ns
-   * - en rises; the op-amp wakes in unity gain through az
-     - about 1 ns
-   * - az opens 8 ns after en (rppd and cap_cmim delay, 6.4 to 10.3 ns over the corners); xen
+     - 0 to 1.4 ns
+   * - en rises after the start delay; the op-amp wakes in unity gain through az
+     - 12.2 ns
+   * - az opens 8.0 ns after en (rppd and cap_cmim delay, 6.4 to 10.4 ns over the corners); xen
        rises and the plates step
-     - 9 to 10 ns
-   * - vout is valid, 40 ns after en
-     - 41 ns
-   * - clk falls; cclk rises in test mode and the comparator decides on vout
+     - 20.2 to 21.3 ns
+   * - clk falls; cclk rises in test mode and the comparator decides on vout, 37.8 ns after en
+       (33.6 to 40.7 ns over the corners)
      - 50 ns
-   * - xen falls at the end of the decision hold, 7.1 ns after cclk (5.6 ns at ff_hot); the
-       op-amp takes the charge back and out returns to vcm; the write window opens
-     - 57 ns
-   * - az closes after the return delay
-     - about 64 ns
-   * - en falls after the unity-gain settling, then rst closes
-     - about 68 ns
+   * - vout is within 0.25 count of its final value, 40 ns after en
+     - 52.2 ns
+   * - xen falls at the end of the decision hold, 5.7 ns after cclk (4.5 ns at ff_hot); az
+       closes just after, the op-amp brings out back to vcm in unity gain, and the write window
+       opens
+     - 55.9 to 57.0 ns
+   * - en falls after the return delay, then rst closes
+     - 61.2 to 62.4 ns
 
-The bias is thus on for about 67 ns of each 100 ns cycle at tt (63 ns at ff_hot, 71 ns at
-ss_cold), not the 50% duty at which the specification states the supply current; the supply
-current below is met at this longer duty. A plate drops when its row input falls or when the hold
-ends, whichever comes first, so row inputs must be held until 5 ns after clk falls, which keeps
-vout still for at least 4 ns after cclk rises. After power-up, or after clk has stopped for more
-than 10 us, the held bias lines have leaked away and the first read must be discarded.
+The bias is on for 49.0 ns at tt and 48.6 to 49.3 ns over the corners, so the supply current below
+is at the specification's 50% duty. The plates drop at least 41.3 ns after en at every corner, so
+the output still holds the count where the settling figure is read. A plate drops when its row
+input falls or when the hold ends, whichever comes first, so row inputs must be held until 5 ns
+after clk falls, which keeps vout still for at least 4 ns after cclk rises.
+
+Between windows the op-amp's floating nodes drift (doc/notes/held-lines.rst). The column reads
+within 0.1 count of its 10 MHz levels with clk low for up to 450 ns at every corner, which makes
+2 MHz the slowest supported rate; at 1 MHz (clk low 950 ns) the count-0 level after a count-16
+read moves by 0.47 count at ff_hot. After power-up, or after clk has stayed low longer, the first
+read must be discarded.
 
 Test mode and the sequencer
 ---------------------------

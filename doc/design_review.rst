@@ -157,9 +157,10 @@ work they led to.
      - Every wake kicked out by 250 to 370 mV, because o1 and o2 were parked on out at vcm, far
        above their working levels; at ff_hot the residue followed the previous count.
      - Fixed at the cause. The op-amp returns out to vcm and settles before en falls, so it wakes
-       from its working state (doc/notes/wake-from-working-state.rst). A smaller kick from the
-       diode nodes remains: 75.6 mV at ff_hot on the extracted op-amp against the 50 mV row,
-       listed in signoff/pending.
+       from its working state (doc/notes/wake-from-working-state.rst). Since the 50 ns window
+       (case W1) the return runs in unity gain at the end of the window. A smaller kick from the
+       diode nodes remains: 52.9 mV at tt on the extracted op-amp against the 50 mV row, listed
+       in signoff/pending.
      - settle bench, rows wake_excursion (50 mV), autozero_history and wake at every corner
    * - C2
      - The count ramp read count k after count k-1, so a residue that follows the previous count
@@ -212,6 +213,70 @@ work they led to.
        phases bench's pair_skew_ns, the largest gap at vdd/2 over the rst, az and en pairs, reads
        0.037 to 0.094 ns over the five corners, and a row now holds it within 0.2 ns.
      - phases bench, row pair_skew at every corner
+
+Review of the built specification
+---------------------------------
+
+With the whole specification built, the column was read again at the phases bench's edges over
+the five corners and at the settle bench with the op-amp's inner nodes and held lines saved, and
+the plan for the next pieces of work (the window restored, the array and the column drawn) was
+read by hand. The cases below came from those readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - W1
+     - Every corner. en was high 63.0 to 71.4 ns of each 100 ns cycle, so the supply row ran at
+       about 66% duty instead of the specification's 50%, and the switched bias saved a third
+       less than it should.
+     - Fixed (doc/notes/bias-window.rst, with its budget and three recorded attempts). The end of
+       the window is timed by clk's falling edge, en rises after copies of the hold and return
+       delays, the return runs in unity gain, and the first stage's tail doubles to 80 uA for its
+       slew. en is high 48.6 to 49.3 ns (phases bench, schematic phase generator), the supply
+       current is 317 uA at tt and 0.54 of the same column with the bias held on (power bench,
+       extracted op-amp).
+     - phases bench, rows bias_window and vout_valid at every corner; power bench, rows
+       supply_current and bias_saving at tt
+   * - V1
+     - Every corner, count 16. A decision on clk's falling edge, 49 ns after en, followed by a
+       4 ns hold and a return slewed at i_tail/cm1 (43 V/us at ss_cold) cannot end by en + 50 ns,
+       and a window ended by a delay from en spreads 1.6 to 1 over the corners.
+     - Fixed with W1. The decision stays on clk's falling edge and moves inside the window,
+       34 to 41 ns after en. The output still holds the count 41.3 ns or more after en, and the
+       settle bench takes its final value at clk's falling edge of a 500 ns window, which holds
+       the bias on.
+     - phases bench, rows vout_valid and decision_time; settle row; column bench, rows test_level
+       and column
+   * - W2, V2
+     - 1 MHz, tt and ff_hot, after count 16. While the bias is off, s10 floats up and lifts vbn by
+       45 to 92 mV through xm10's gate capacitance, and d1, d5 and o2 drift toward the rails, at
+       85 C within 1 us. The datasheet allowed any stop under 10 us.
+     - Recorded and partly met (doc/notes/held-lines.rst). The count-0 level after a 950 ns off
+       phase moves 0.47 count at ff_hot and 0.025 count or less elsewhere; the sweep holds it
+       within 0.1 count up to 450 ns off, so the datasheet names 10 down to 2 MHz. The wake after
+       a long off phase passes 50 mV at ff_hot and fs_hot. Both 1 MHz rows are listed.
+     - slowrate bench, rows slowrate_shift and slowrate_wake at every corner; make
+       slowrate-sweep; scripts/drift_table.py
+   * - W3
+     - ff_hot. The off current rose from 2.21 to 4.63 uA, and the attempts had changed only the
+       cut switches' length.
+     - Broken down by device (doc/notes/off-current.rst): most of it is charge drawn while the
+       floating nodes move in the first and last nanosecond of the off phase, the true leakage
+       is about 0.33 uA. A cut of the first-stage loads reached 2.69 uA but raised the wake at
+       ff_hot to 79 mV and was not kept; 4.23 uA stays listed.
+     - offcur bench (stretch row off_current)
+   * - V5
+     - CI on a 2-core machine: the last runs took 141 to 205 CPU minutes against 120 minutes of
+       CI, and slow-rate rows with samples would add more.
+     - The slow-rate rows are one nominal run a corner (about 1.5 CPU minutes each), the offset
+       row keeps its 30 samples at 10 MHz, and the sweep runs outside CI. The CPU time of the CI
+       run is recorded in the README.
+     - README, CI time
 
 Review of the test sequencer
 ----------------------------

@@ -16,7 +16,8 @@ low first, drives en and enb through 1 kOhm and a kit buffer and inverter on the
 the switch toggles as it does in the op-amp from the first cycle on. The leg current is sampled
 45 ns into each bias window. Its final value is the mean of the last ten windows, and the start-up
 time is the first window within 5% of it, so it has a resolution of 100 ns. The own current is the
-generator's supply current averaged over the last ten whole cycles.
+generator's supply current averaged over the last ten whole cycles. The three benches run one
+deck, tb/biasstart.sp, with the ramp as its parameter, and each run ends 20 us after the ramp.
 
 Every figure below is from the schematic, from biasstart, biasstart_1us and biasstart_200us run
 by ``signoff sim`` at each corner.

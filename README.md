@@ -10,10 +10,11 @@ paths are cut between read windows, and its bias lines hold their voltage on the
 Each window starts with an auto-zero phase in unity gain, which empties Cf and sets col and out to
 vcm plus the op-amp's offset, so nothing of the previous read or of the reset switch's charge
 carries over. It does not cancel the op-amp's own offset, which reaches vout once (not multiplied
-by the noise gain), nor the charge that the auto-zero switch injects when it opens. At the end of
-each window the op-amp stays on until it has brought out back to vcm, so it always goes off, and
-wakes, in the same working state. A StrongARM comparator gives a production tester one bit per read
-against a threshold that the tester supplies.
+by the noise gain), nor the charge that the auto-zero switch injects when it opens. The bias window
+lasts under 50 ns of each 100 ns cycle. It opens a fixed delay after clk rises and ends shortly
+after clk falls, once the comparator has decided and the op-amp has brought out back to vcm in
+unity gain, so the op-amp always goes off, and wakes, in the same state. A StrongARM comparator
+gives a production tester one bit per read against a threshold that the tester supplies.
 
 ```
  x[15:0] ──► row NAND2 ──xb[i]──┐                  vcm ──┐
@@ -36,7 +37,7 @@ the real-number model, the noise estimate and the main curves.
 
 ## Results
 
-In the last CI run every row of `signoff run signoff/olivecolumn.toml` is met except the two
+In the last CI run every row of `signoff run signoff/olivecolumn.toml` is met except those
 listed in `signoff/pending` with their reasons; the figures, corners and sources are in the
 datasheet's characteristics table. The column benches simulate the drawn op-amp's extracted
 netlist with the schematics of every other block.
@@ -53,8 +54,12 @@ netlist with the schematics of every other block.
 | model against transistors | 0.2 count at tt | met |
 | bias start-up | 12 us | met at every corner |
 | sequencer bench, reset test, routing, setup and hold slack | 0, 0, 0, 0 ns, 0 ns | met |
+| bias window, en high (own row) | 50 ns | met at every corner |
+| output still holding the count 40 ns after en (own row) | 40 ns | met at every corner |
+| supply current against the same column with the bias held on (own row) | 0.6 at tt | met |
 | op-amp current between windows (stretch) | 2 uA at ff_hot | missed, listed |
-| vout's excursion during the wake (own row) | 50 mV | missed at ff_hot, listed |
+| vout's excursion during the wake (own row) | 50 mV | missed at tt, listed |
+| count-0 shift and wake after a 1 MHz off phase (own rows) | 0.1 count, 50 mV | met at tt, ss_cold and sf_cold; missed at ff_hot (both) and fs_hot (wake), listed |
 | test window: column level error and comparator offset change (own rows) | 0.14 count, 9.5 mV | met |
 | test-mode run of the sequencer's RTL on the transistor column (own row) | 0 wrong bits at tt | met |
 
@@ -90,6 +95,8 @@ On a fresh machine, the main job simulates the whole column at tt and prints its
 
     make column
 
+Each target that simulates the op-amp draws its layout first.
+
 and the tests (pytest, the op-amp's layout, then `signoff run` on every configuration in `signoff/`)
 run with:
 
@@ -101,12 +108,14 @@ run with:
 |---|---|
 | `make model` | the model bench at tt: block runs, the model in Icarus and the transistor column driven by the sequencer's RTL |
 | `make model-corners` | the same at the four other corners, recorded in the datasheet |
-| `make model-records` | every weight pattern, 100000 random pairs and the supply sweep on the model, after `make model` |
+| `make model-records` | every weight pattern, 100000 random pairs and the supply sweep on the model of the last `make model`, which runs first if there is none |
 | `make sequencer` | the sequencer's Icarus bench and reset test |
 | `make seqflow` | the sequencer through the stock OpenROAD flow (build/seqflow) |
 | `make datasheet` | `make model`, the loop, power and noise benches at tt, and the datasheet's plots |
 | `make crossings` | each block's shortest bench at seven crossings (doc/crossings.rst) |
 | `make biasstart-slow` | the 200 us supply ramp (doc/notes/biasgen-startup.rst) |
+| `make slowrate-sweep` | the slow-rate read after off phases of 150, 250, 450 and 950 ns at every corner (doc/notes/held-lines.rst) |
+| `python3 scripts/drift_table.py` | the held lines' drift over a 1.1 us off phase at tt and ff_hot (doc/notes/held-lines.rst) |
 | `make generate` | types out the parent netlists and the generated benches again |
 
 In the CI run at commit 27e92e5, on a clean clone with an empty HOME on an 8-core machine,
@@ -125,7 +134,7 @@ time adds to the end of CI almost in full.
 | folder | contents |
 |---|---|
 | spice/ | one block a file; chargeamp.spice and olivecolumn.spice are typed out by scripts/netlists.py |
-| tb/ | ngspice benches and the Icarus benches of the sequencer and the model; column, offset, settle, power, offcur and the model bench's two column halves are typed out by scripts/benches.py; tb/model/ holds the model bench's decks |
+| tb/ | ngspice benches and the Icarus benches of the sequencer and the model; column, offset, settle, power, offcur, slowrate, drift, the sweep's decks in tb/sweep/ and the model bench's two column halves are typed out by scripts/benches.py; tb/model/ holds the model bench's decks. The three supply-ramp benches share tb/biasstart.sp, whose parameter ramp is 10 us unless a row sets it with `at = {ramp = ...}`, since a `[[bench]]` entry takes no parameters |
 | rtl/ | sequencer.sv, the synthesisable test sequencer |
 | model/ | the real-number model: olivecolumn.sv and its synthesisable weight latches, olivecolumn_cells.sv |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
