@@ -42,7 +42,7 @@ BENCH --corner CROSSING`` for every bench below at every crossing, two runs at a
 core. The printed output of a run goes to ``build/crossings/BENCH.CROSSING.txt``, and its deck,
 netlists and ngspice log to ``build/crossings/BENCH/CROSSING/``. A missed row is printed and the
 runs go on. At the end the target lists the missed rows, and it fails if any run gave no figures.
-The 49 runs took about 14 minutes on two cores.
+The 49 runs took about 30 minutes on two cores, beside other runs.
 
 =============  ================================================  ================================
 bench          block                                             rows
@@ -67,7 +67,8 @@ with junction areas and estimated wire loads. The benches cell, strongarm, biass
 biasstart_1us simulate schematics only. The closing line of each run names the schematics that it
 simulated, and each run's netlist names the extracted op-amp. All figures come from one run of
 ``make crossings``, and each is the named bench at the named crossing. A figure that misses its
-row is marked missed, and "no figure" marks a run that stopped.
+row is marked missed. These figures are from the design with the 50 ns bias window
+(doc/notes/bias-window.rst), in which every run went through.
 
 Cell and comparator (benches cell and strongarm):
 
@@ -86,18 +87,18 @@ ff_slowpass_high  0                0                    0.86
 
 Phase generator (bench phases):
 
-================  ===============  ==============  =============
-crossing          phase_gap        autozero_delay  decision_time
-================  ===============  ==============  =============
-limit             at least 0.5 ns  6 to 11 ns      at least 4 ns
-ss_cold_high      1.26             9.38            8.22
-ff_hot_low        0.98             6.72            5.97
-ff_cold_high      0.83             6.37            5.54
-ss_fastpass_low   1.33             7.36            6.84
-ss_fastpass_high  0.98             6.56            5.85
-ff_slowpass_low   1.25             9.64            8.41
-ff_slowpass_high  1.10             9.26            7.98
-================  ===============  ==============  =============
+================  ===============  ==============  =============  =============  ===============
+crossing          phase_gap        autozero_delay  decision_time  bias_window    vout_valid
+================  ===============  ==============  =============  =============  ===============
+limit             at least 0.5 ns  6 to 11 ns      at least 4 ns  at most 50 ns  at least 40 ns
+ss_cold_high      1.01             9.42            6.58           48.96          42.68
+ff_hot_low        0.73             6.76            4.78           49.13          44.65
+ff_cold_high      0.67             6.40            4.39           49.26          45.14
+ss_fastpass_low   0.97             7.42            5.62           48.78          43.51
+ss_fastpass_high  0.74             6.59            4.69           49.13          44.73
+ff_slowpass_low   1.00             9.68            6.72           48.99          42.56
+ff_slowpass_high  0.92             9.29            6.33           49.13          43.06
+================  ===============  ==============  =============  =============  ===============
 
 Bias generator (benches biasstart and biasstart_1us; the final leg current is the same in both):
 
@@ -106,12 +107,12 @@ crossing          bias_startup   bias_startup_1us  bias_leg
 ================  =============  ================  ===========
 limit             at most 12 us  at most 3 us      10 to 40 uA
 ss_cold_high      8.10           0.80              13.7
-ff_hot_low        8.20           0.99              29.4
-ff_cold_high      7.89           0.80              18.4
+ff_hot_low        8.20           1.00              29.4
+ff_cold_high      7.90           0.80              18.4
 ss_fastpass_low   8.10           0.90              17.0
 ss_fastpass_high  8.20           0.80              17.8
 ff_slowpass_low   7.79           1.20              22.3
-ff_slowpass_high  7.59           0.99              23.1
+ff_slowpass_high  7.59           1.00              23.1
 ================  =============  ================  ===========
 
 Loop margins (bench loop). The loop crosses 0 dB once at every crossing, so the margin at the last
@@ -121,13 +122,13 @@ crossing equals the one at the first (rows phase_margin_last and phase_margin_au
 crossing          phase_margin     gain_margin    phase_margin_autozero  gain_margin_autozero
 ================  ===============  =============  =====================  ====================
 limit             at least 55 deg  at least 6 dB  at least 45 deg        at least 6 dB
-ss_cold_high      82.7             10.2           74.1                   8.75
-ff_hot_low        79.0             11.2           67.4                   8.88
-ff_cold_high      80.5             8.12           70.0                   5.62 missed
-ss_fastpass_low   77.8             12.4           63.9                   10.5
-ss_fastpass_high  79.6             10.1           67.7                   7.97
-ff_slowpass_low   81.9             11.5           73.4                   9.74
-ff_slowpass_high  83.4             9.52           76.4                   7.66
+ss_cold_high      80.7             10.78          70.8                   9.11
+ff_hot_low        77.6             12.18          65.2                   9.63
+ff_cold_high      78.4             9.00           66.4                   6.27
+ss_fastpass_low   75.2             12.51          59.5                   10.48
+ss_fastpass_high  77.3             10.73          63.9                   8.42
+ff_slowpass_low   80.5             12.15          71.2                   10.27
+ff_slowpass_high  82.1             10.39          74.5                   8.38
 ================  ===============  =============  =====================  ====================
 
 Wake and settling (bench settle):
@@ -136,72 +137,25 @@ Wake and settling (bench settle):
 crossing          settle              wake          wake_excursion  autozero_history
 ================  ==================  ============  ==============  =================
 limit             at most 0.25 count  at most 5 ns  at most 50 mV   at most 0.1 count
-ss_cold_high      0.023               3.82          31.8            0.002
-ff_hot_low        0.005               1.38          63.0 missed     0.003
-ff_cold_high      0.004               0.87          29.9            0.007
-ss_fastpass_low   0.004               0.33          19.1            0.042
-ss_fastpass_high  0.004               0.62          23.7            0.005
-ff_slowpass_low   0.013               0.30          39.8            0.0005
-ff_slowpass_high  no figure           no figure     no figure       no figure
+ss_cold_high      0.011               3.78          58.3 missed     0.007
+ff_hot_low        0.011               1.39          32.7            0.010
+ff_cold_high      0.007               4.92          62.6 missed     0.004
+ss_fastpass_low   0.012               2.10          52.0 missed     0.039
+ss_fastpass_high  0.006               3.53          60.7 missed     0.004
+ff_slowpass_low   0.010               3.46          46.2            0.009
+ff_slowpass_high  0.010               3.31          54.0 missed     0.013
 ================  ==================  ============  ==============  =================
 
 Rows missed
 -----------
 
-gain_margin_autozero at ff_cold_high (bench loop) is 5.62 dB against at least 6 dB. The
-auto-zero loop gain crosses 0 dB at 103 MHz with 70 deg of phase margin and then lies on a shelf
-between -5.2 and -5.8 dB from 240 to 400 MHz. Its phase passes -180 deg on that shelf, at
-354 MHz. This is the shelf of the mirror poles described in the note "Gain peak past the
-crossover", whose last section records three attempts on the inner Miller loop, none kept.
+wake_excursion misses at five crossings, by 2 to 13 mV, the most at ff_cold_high (62.6 mV). It is
+the overshoot of the wake that the row shows at tt (52.9 mV, listed in signoff/pending): while the
+bias is off d1 drifts toward vdd, so the first stage's mirror starts off at the wake and out rises
+before the loop brings it back. The count-0 shift after a count-16 read stays at 0.039 count or
+less at every crossing, so the excursion does not carry into the next read. The row stays listed,
+with its attempts in doc/notes/bias-window.rst.
 
-wake_excursion at ff_hot_low (bench settle) is 63.0 mV against at most 50 mV. In the wake after
-the count-16 read, vout jumps 63 mV above its later level 0.5 ns after en rises, while the
-op-amp's supply current peaks at 1.04 mA against a working level of 0.70 mA. vout then dips 21 mV
-below that level 2.5 ns after en, and moves by 6 mV over the last nanosecond before az opens,
-6.7 ns after en. The excursion is the kick at the wake, not ringing at the end of auto-zero.
-
-Runs that stopped
------------------
-
-phases and settle at ss_fastpass_low first gave no figures. The operating point failed (gmin
-stepping, source stepping and the transient operating point), with a singular matrix at the RC node
-of a delay cell in phases (xrst_delay in the phases bench, xsettle_delay in the settle bench), and
-the column bench at ss_cold failed the same way in a whole sign-off run. The transient benches now
-allow the operating point 1000 iterations (``itl1=1000``), and both benches ran through at this
-crossing; their figures in the tables above are from those reruns (``signoff sim
-signoff/long/crossings.toml phases`` and ``settle --corner ss_fastpass_low``).
-
-settle at ff_slowpass_high gives no figures. The transient stops at 1217.57 ns on a time step too
-small at node vcm, 0.6 ns after az opens in the wake after the count-16 read. The same deck, run
-again with one solver setting changed at a time (rshunt 1e11, reltol 1e-3, trtol 1 or gmin 1e-11),
-runs through every time, with settle 0.005 to 0.020 count, wake_excursion 43.7 to 44.4 mV and
-autozero_history 0.002 to 0.004 count, all met, so the stop is numerical. CI's benches keep their
-setting.
-
-Wake waveforms
---------------
-
-vout, en, az and the op-amp's supply current of the settle bench were read around the wake after
-the count-16 read (en rising near 1207 ns). They come from the settle decks that ``make crossings``
-leaves under ``build/crossings/settle/CROSSING/``, run again in ngspice with a ``write`` of these
-four vectors after the transient, and each run printed the same figures as in the table above. The
-kick on vout comes within 0.7 ns of en, except at ss_cold_high (2.2 ns), and the dip that follows
-within 5 ns. Over the last nanosecond before az opens, vout moves by 7 mV or less at every crossing
-that was read, and part of that is the step that az's own edge couples in. The op-amp's supply
-current overshoots to 1.5 to 2.1 times its working level as en rises and stays within 10% of that
-level from 0.3 to 3.8 ns after en (row wake). At ff_cold_high its ringing touches the edge of that
-band again about 4 ns after en, so a working level 1% lower would read about 4.2 ns there.
-
-================  ===========  =================  =================  =================
-crossing          az interval  kick above level   dip below level    vout in the last
-                                                                     ns before az opens
-================  ===========  =================  =================  =================
-ss_cold_high      9.38 ns      31.8 mV            22.0 mV            6.1 mV
-ff_cold_high      6.37 ns      29.9 mV            24.4 mV            5.2 mV
-ss_fastpass_high  6.56 ns      22.3 mV            23.7 mV            5.0 mV
-ff_hot_low        6.73 ns      63.0 mV            21.1 mV            6.0 mV
-ff_slowpass_low   9.64 ns      39.8 mV            18.9 mV            5.3 mV
-ff_slowpass_high  9.26 ns      43.8 mV            26.4 mV            7.2 mV
-================  ===========  =================  =================  =================
-
-The level is vout when az opens. At ff_slowpass_high the figures run up to the stop at 1217.57 ns.
+The landed design before the 50 ns window missed gain_margin_autozero at ff_cold_high (5.62 dB)
+and stopped on a time step in the settle bench at ff_slowpass_high; with the doubled tail and the
+new end of the window the first reads 6.27 dB and the second runs through.

@@ -86,3 +86,7 @@ with the drawn op-amp extracted, whose wiring and junctions load o2 and d5, the 
 75.6 mV at ff_hot and 20 to 46 mV at the other corners (``signoff run signoff/olivecolumn.toml``),
 so the row wake_excursion stands in signoff/pending at ff_hot. The count history that the residue
 could carry stays below 0.03 count at every corner on the extracted op-amp.
+
+With the 50 ns bias window the same state is reached by a shorter end: the plates drop when the
+decision hold ends, az closes just after, the op-amp brings out back to vcm in unity gain, and en
+falls once the return delay has run (bias-window.rst).
