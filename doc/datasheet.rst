@@ -544,8 +544,8 @@ Noise
 ngspice's devices are silent in a transient run, and it has no periodic noise analysis, so the
 noise of the clocked circuit is an estimate. A .noise run of the charge amplifier in its amplify
 phase at tt, with its sixteen cells, the column wire and the 0.5 pF load (``signoff sim
-signoff/long/datasheet.toml noise --corner tt``), gives 615 uV rms at vout from 1 kHz to 10 GHz
-(611 uV from 1 MHz), 0.02 count. The auto-zero switch's sampled kT/C on the column, about 80 uV
+signoff/long/datasheet.toml noise --corner tt``), gives 610 uV rms at vout from 1 kHz to 10 GHz
+(601 uV from 1 MHz), 0.02 count. The auto-zero switch's sampled kT/C on the column, about 80 uV
 on 0.65 pF and 1.5 times that at vout, adds little. Whether the kit's rppd contributes noise in
 .noise was not checked on its own.
 
@@ -562,8 +562,12 @@ levels, and its deviation from the best-fit line.
 
 .. image:: datasheet/settling.png
 
-vout less its final value after en rises, for counts 16, 12 and 9 of the same bench; the band is
-0.25 count and the line marks 40 ns.
+vout less its value 1 ns before clk falls, after en rises, for counts 16, 12 and 9 of the same
+bench, until the plates drop; the band is 0.25 count and the solid line marks 40 ns. The bench runs
+in test mode, so the comparator's clock rises when clk falls, 37.8 ns after en, and its kickback
+moves vout by up to 0.41 count; 40 ns after en vout is still 0.09 to 0.34 count from its level
+(counts 16 to 9). The decision is taken before the kick. In a read with tm low the comparator is
+not clocked, and the settling figure above is from such reads.
 
 .. image:: datasheet/loop.png
 
@@ -581,6 +585,8 @@ Open items
 ----------
 
 signoff/pending lists what is not met, each with its recorded attempts: the wake excursion at
-ff_hot, the stretch off-current row at ff_hot (doc/notes/off-current.rst), two misses at crossings
-outside the five corners (doc/crossings.rst), and the tile of columns sharing one bias generator,
-which lies beyond the specification.
+tt (doc/notes/bias-window.rst), the count-0 shift and the wake after a 1 MHz off phase at ff_hot
+and fs_hot (doc/notes/held-lines.rst), the stretch off-current row at ff_hot
+(doc/notes/off-current.rst), the wake excursion at five crossings outside the five corners
+(doc/crossings.rst), the test-mode kick on vout before 40 ns after en, and the tile of columns
+sharing one bias generator, which lies beyond the specification.

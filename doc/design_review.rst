@@ -252,6 +252,14 @@ read by hand. The cases below came from those readings.
        the bias on.
      - phases bench, rows vout_valid and decision_time; settle row; column bench, rows test_level
        and column
+   * - W4
+     - Test mode, tt. With the decision on clk's falling edge 37.8 ns after en, the comparator's
+       kickback now lands before the settling row's 40 ns point and leaves vout 0.09 to 0.34
+       count from its level there (counts 16 to 9).
+     - Listed in signoff/pending (testmode_kick). Reads with tm low have no comparator clock and
+       meet the row, and the test bits are decided before the kick. A decision after en + 40 ns
+       would take the window past 50 ns.
+     - model bench's transistor run (the datasheet's settling plot); settle row, tm low
    * - W2, V2
      - 1 MHz, tt and ff_hot, after count 16. While the bias is off, s10 floats up and lifts vbn by
        45 to 92 mV through xm10's gate capacitance, and d1, d5 and o2 drift toward the rails, at

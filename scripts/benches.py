@@ -236,7 +236,8 @@ def column_pins(copy: str = "") -> str:
     return f"clk{copy} tm{copy} d{copy} vcm{copy} vth{copy} vout{copy} above{copy} {rows} {words}"
 
 
-def harness(title: str, cycles: list[Cycle], metered: bool = False, held: bool = False) -> list[str]:
+def harness(title: str, cycles: list[Cycle], metered: bool = False, held: bool = False,
+            shunt: str = "1e12") -> list[str]:
     lines = [title, NOTE, "", ".include spice/chargeamp.spice"]
     if metered:
         lines += ["* the column with its charge amplifier on a supply of its own"]
@@ -281,8 +282,11 @@ def harness(title: str, cycles: list[Cycle], metered: bool = False, held: bool =
         "* the op-amp's inner nodes float between windows, so a 1 TOhm shunt gives them a dc path for the",
         "* operating point, and itl1=1000 lets it converge at ss_cold, where the delay cells' rc nodes",
         "* left the matrix singular at the default count; reltol=1e-4 keeps gear from stalling on a time step too small",
-        ".option method=gear klu reltol=1e-4 rshunt=1e12 itl1=1000",
+        f".option method=gear klu reltol=1e-4 rshunt={shunt} itl1=1000",
     ]
+    if shunt != "1e12":
+        lines[-1:-1] = ["* the column bench's mismatch samples stopped on a time step too small at vcm, near en",
+                        "* rising and xen rising, with the 1 TOhm shunt; 100 GOhm lets them run through"]
     if metered:
         lines += ["", "* the op-amp and its bias switch on their own supply", "vdda vdda 0 {vdd}"]
     return lines
@@ -291,7 +295,7 @@ def harness(title: str, cycles: list[Cycle], metered: bool = False, held: bool =
 def column_deck() -> str:
     cycles = column_cycles()
     end = starts(cycles)[-1]
-    lines = harness("olivecolumn: pattern readback, count ramp and test-mode bits", cycles)
+    lines = harness("olivecolumn: pattern readback, count ramp and test-mode bits", cycles, shunt="1e11")
     lines += [
         ".control",
         "save v(vout) v(above) v(vcm)",

@@ -75,11 +75,13 @@ def settling(run: Path, out: Path) -> None:
         cycle = model_bench.FIRST_READ_CYCLE + count - first
         rise = (model_bench.FIRST_RISE_NS + cycle * model_bench.PERIOD_NS) * 1e-9
         start = model_bench.crossing(time, enable, VDD / 2, True, rise - 1e-9)
-        window = (time >= start - 2e-9) & (time <= start + 48e-9)
+        window = (time >= start - 2e-9) & (time <= start + 43e-9)
         final = np.interp(rise + 49e-9, time, vout)
+        decision = (rise + model_bench.HIGH_NS * 1e-9 - start) * 1e9
         error = (vout[window] - final) / (VDD / 40)
         axis.plot((time[window] - start) * 1e9, error, label=f"count {count}")
     axis.axvline(40, color="black", lw=0.8)
+    axis.axvline(decision, color="gray", lw=0.8, ls="--", label="clk falls, cclk")
     axis.axhspan(-0.25, 0.25, color="green", alpha=0.15)
     axis.set_ylim(-2, 2)
     axis.set_xlabel("time after en rises (ns)")

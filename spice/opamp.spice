@@ -16,7 +16,7 @@ xcbn   vbn vss cap_cmim w=20u l=20u                  ; 0.6 pF hold, the output l
 
 * first stage
 xtail  dtail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 ; 80 uA, four fingers of the diode; the slew of the return sets it
-xstail tail en dtail vss sg13_lv_nmos w=12u l=0.13u  ; series cut of the tail
+xstail tail en dtail vss sg13_lv_nmos w=12u l=0.13u  ; series cut of the tail, twice the width for twice the current
 xin1   d1 inn tail vss sg13_lv_nmos w=5.6u l=1.4u ng=2 ; half the w/l at twice the current keeps gm1 and the crossover; 8 um2 keeps 1.4 mV avt sigma
 xin2   o1 inp tail vss sg13_lv_nmos w=5.6u l=1.4u ng=2 ; matches xin1
 xld1   d1 d1 vdd vdd sg13_lv_pmos w=30u l=0.35u ng=4 ; wide for low vsg, the pair keeps 0.2 V at ss_cold

@@ -63,7 +63,7 @@ xrc_keep rc_keep en en_late vdd vss sg13g2_or2_1
 xrc_clear rc vdd rc_keep vdd vss sg13g2_einvn_2          ; an nmos pull-down while rc_keep is low
 xth_n th_n rc vdd vss sg13g2_inv_2                       ; its threshold moves less over the corners than inv_1's
 xth th th_n vdd vss sg13g2_inv_1
-xaz_hold hold az_hold vdd vss delay
+xaz_hold hold az_hold vdd vss delay                       ; az closes just after xen falls, a phase gap apart
 xaz_pre az_pre en_late th az_hold vdd vss sg13g2_nand3_1
 xaz_a az_mid az_pre vdd vss sg13g2_inv_1
 xaz az az_mid vdd vss sg13g2_inv_2                       ; switch gates

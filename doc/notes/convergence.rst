@@ -37,3 +37,9 @@ The model bench's charge-amplifier block run first tied the comparator's clock t
 operating point at ss_cold failed with a singular matrix at the settle delay's rc node, with the
 column's options. With the comparator clocked by cclk, as in the column, it converges at every
 corner. A 10 GOhm shunt in place of the 1 TOhm one also converged, and was not kept.
+
+With the 50 ns window and the doubled tail, two of the column bench's ten mismatch samples at tt
+(seeds 3 and 4) stopped on a time step too small at node vcm, one near en rising and one near xen
+rising. The same decks ran through with the node shunt at 100 GOhm and with gmin at 1e-11, each
+changed alone. The column bench now uses a 100 GOhm shunt; on a floating node it
+passes about 10 pA, which moves 100 fF by 0.1 mV per microsecond.
