@@ -444,36 +444,43 @@ corner that it is given, through the kit's models and the same netlists as the c
      - 1/40
    * - LoopGain
      - charge amplifier loop, ac through a Tian probe, at 2 kHz
-     - 68.5 dB
-     - 70.1 dB
-     - 66.3 dB
+     - 65.5 dB
+     - 67.9 dB
+     - 56.6 dB
    * - OffsetV
      - charge amplifier with its phases, biasgen and sixteen units, count-0 level less vcm
-     - -0.51 mV
-     - -1.25 mV
-     - -0.44 mV
+     - 0.71 mV
+     - -1.03 mV
+     - 1.90 mV
    * - TauNs
      - the same run, count 16, from the 10% and 1% points of the step
-     - 3.12 ns
-     - 3.89 ns
-     - 2.43 ns
+     - 2.21 ns
+     - 0.42 ns
+     - 1.93 ns
    * - PlatesUpNs
      - the same run, clk rising to the start of the equivalent exponential
-     - 11.8 ns
-     - 15.8 ns
-     - 9.3 ns
+     - 21.4 ns
+     - 28.7 ns
+     - 16.9 ns
+   * - EnableNs, EnableOffNs, HoldNs
+     - the same run: clk rising to en rising, clk falling to en falling and to xen falling
+     - 12.3, 11.3, 6.1 ns
+     - 16.7, 15.4, 8.2 ns
+     - 9.6, 8.9, 4.8 ns
    * - ComparatorOffsetV, HysteresisV
      - StrongARM at 0.75 vdd, inp ramped up and down by 0.1 mV a decision
      - 0, below 0.1 mV
      - 0, below 0.1 mV
      - 0, below 0.1 mV
 
-The blocks are simulated without mismatch, so the comparator's offset is zero within the ramp's
+At ss_cold the count-16 step slews almost to its end, so its 10% and 1% points lie close together
+and the equivalent exponential is short and starts late; the model still meets the transistors
+there. The blocks are simulated without mismatch, so the comparator's offset is zero within the ramp's
 step. The bench then runs the model in Icarus and the transistor column in ngspice, both driven by
 the sequencer's RTL, and compares the seventeen levels. The transistor column reads counts 0 to 8
 and 9 to 16 in two runs side by side, each started by the sequencer at its first count.
 
-Long records run on the model (``make model-records`` at commit 27e92e5, with the parameters of
+Long records run on the model (``make model-records`` at commit 6fc2d07, with the parameters of
 the ``make model`` run at tt):
 
 .. list-table::
@@ -484,13 +491,13 @@ the ``make model`` run at tt):
      - Largest error
      - Wrong counts
    * - every weight pattern (65536) with every row input high
-     - 0.0063 count
+     - 0.0086 count
      - 0
    * - 100000 weight and row-input pairs, seed 1 of $random
-     - 0.0047 count
+     - 0.0064 count
      - 0
    * - supply swept from 1.08 to 1.32 V in 20 mV steps, counts 0 to 16
-     - 0.0063 count; step 0.9996 of vdd/40 at every supply
+     - 0.0086 count; step 0.9995 of vdd/40 at every supply
      - 0
 
 The errors are against vcm + Vos - N vdd/40, in counts. The model is linear by construction, so
@@ -509,33 +516,34 @@ The model against the transistors at the other corners (``make model-corners``):
      - Model's step
      - Settling constant
    * - tt
-     - 0.015 count
+     - 0.020 count
      - 0
-     - 29.99 mV
-     - 3.12 ns
+     - 29.98 mV
+     - 2.21 ns
    * - ss_cold
-     - 0.029 count
+     - 0.062 count
      - 0
      - 26.99 mV
-     - 3.89 ns
+     - 0.42 ns
    * - ff_hot
-     - 0.013 count
+     - 0.040 count
      - 0
-     - 32.98 mV
-     - 2.43 ns
+     - 32.95 mV
+     - 1.93 ns
    * - sf_cold
-     - 0.010 count
+     - 0.009 count
      - 0
      - 26.99 mV
-     - 3.23 ns
+     - 0.25 ns
    * - fs_hot
-     - 0.003 count
+     - 0.056 count
      - 0
-     - 26.98 mV
-     - 3.19 ns
+     - 26.94 mV
+     - 2.66 ns
 
-The row at tt is from ``make model``, the other corners from one run of ``make model-corners``, both
-at commit 27e92e5.
+The row at tt is from ``make model`` at commit 26a3d64, the other corners from one run of ``make
+model-corners`` at commit 6fc2d07; the circuits and benches that the model bench runs are the same
+at both.
 Each corner's own supply sets the step (1.08 V at ss_cold, sf_cold and fs_hot, 1.32 V at ff_hot).
 
 Noise
@@ -553,7 +561,8 @@ Curves
 ------
 
 The plots are made by ``make datasheet`` (scripts/datasheet_plots.py) from the model bench's run
-and the loop and power benches at tt, all with the extracted op-amp.
+and the loop and power benches at tt, all with the extracted op-amp, at commit 26a3d64; the
+settling plot was drawn again from the same run after its window was cut at the plates' drop.
 
 .. image:: datasheet/transfer.png
 

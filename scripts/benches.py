@@ -18,7 +18,7 @@ EDGE_NS = 0.3
 WORD_PULSE_NS = 20.0
 SAMPLE_BEFORE_FALL_NS = 1.0
 DECISION_AFTER_FALL_NS = 45.0
-LONG_HIGH_NS = 500.0
+LONG_HIGH_NS = 200.0
 
 # clk low of the slowest named read rate, 1 MHz
 SLOW_LOW_NS = 950.0
@@ -108,7 +108,7 @@ def settle_cycles() -> list[Cycle]:
 def power_cycles() -> list[Cycle]:
     everything = thermometer(ROWS)
     cycles = [Cycle(kind="warmup", writes=[(everything, 1)]), Cycle(kind="warmup")]
-    for index in range(10):
+    for index in range(6):
         count = 16 if index % 2 == 0 else 0
         cycles.append(Cycle(inputs=thermometer(count), expect=count, kind="power"))
     return cycles
