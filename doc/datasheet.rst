@@ -245,67 +245,92 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - 28.5 to 31.5 mV
      - extracted op-amp
    * - deviation from the best-fit line, counts 0 to 16
-     - 0.017 count
-     - ff_hot
+     - 0.037 count
+     - fs_hot
      - 0.3 count
      - extracted op-amp
    * - the same, 10 mismatch samples
-     - 0.019 count
-     - tt, sample 6
+     - 0.025 count
+     - tt sample 5
      - 0.3 count
      - extracted op-amp
    * - output offset at count 0, mean and three sigma, 30 mismatch samples
-     - -8.8 to 7.9 mV
+     - -5.4 to 6.3 mV
      - tt
      - within 18 mV
      - extracted op-amp
    * - distance from the final value 40 ns after en
-     - 0.066 count
-     - ss_cold
+     - 0.008 count
+     - ff_hot
      - 0.25 count
      - extracted op-amp
+   * - output still holding the count after en rises
+     - 41.3 ns
+     - ss_cold
+     - 40 ns
+     - schematic
+   * - bias window, en high
+     - 49.26 ns
+     - ff_hot
+     - 50 ns
+     - schematic
    * - change of the count-0 output after a count-16 read
-     - 0.027 count
+     - 0.041 count
      - ss_cold
      - 0.1 count
      - extracted op-amp
    * - vout's excursion during the wake, after a count-16 read
-     - 75.6 mV (missed; 20 to 45 mV at the other corners)
-     - ff_hot
+     - 52.8 mV (missed)
+     - tt
      - 50 mV
      - extracted op-amp
    * - wake, en to the op-amp's supply within 10%
-     - 1.94 ns
-     - ff_hot
+     - 3.47 ns
+     - sf_cold
      - 5 ns
      - extracted op-amp
+   * - count-0 shift after a count-16 read and a 950 ns off phase (1 MHz)
+     - 0.47 count (missed)
+     - ff_hot
+     - 0.1 count
+     - extracted op-amp
+   * - wake excursion after the 950 ns off phase
+     - 206 mV (missed)
+     - ff_hot
+     - 50 mV
+     - extracted op-amp
    * - loop phase margin, amplify, first and last 0 dB crossing
-     - 79.4 deg
+     - 77.7 deg
      - fs_hot
      - 55 deg
      - extracted op-amp
    * - loop gain margin, amplify
-     - 9.6 dB
+     - 10.7 dB
      - ff_hot
      - 6 dB
      - extracted op-amp
    * - loop phase margin, unity-gain auto-zero
-     - 67.2 deg
+     - 64.8 deg
      - fs_hot
      - 45 deg
      - extracted op-amp
    * - loop gain margin, unity-gain auto-zero
-     - 7.2 dB
+     - 8.1 dB
      - ff_hot
      - 6 dB
      - extracted op-amp
    * - average supply current at 10 MHz
-     - 376 uA
+     - 317 uA
      - tt
      - 400 uA
      - extracted op-amp
+   * - supply current against the same column with the bias held on
+     - 0.543
+     - tt
+     - 0.6
+     - extracted op-amp
    * - op-amp current between windows (stretch row)
-     - 4.63 uA (missed)
+     - 4.23 uA (missed)
      - ff_hot
      - 2 uA
      - extracted op-amp
@@ -325,22 +350,22 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - 10 to 40 uA
      - schematic
    * - smallest gap between dependent phase edges
-     - 0.84 ns
+     - 0.66 ns
      - ff_hot
      - 0.5 ns
      - schematic
    * - largest skew of a switch pair (rst, az, en) with the real loads
-     - 0.094 ns
+     - 0.089 ns
      - fs_hot
      - 0.2 ns
      - schematic
    * - auto-zero interval
-     - 6.42 to 10.30 ns
+     - 6.44 to 10.36 ns
      - ff_hot, ss_cold
      - 6 to 11 ns
      - schematic
    * - time left to the comparator before vout moves
-     - 5.62 ns
+     - 4.45 ns
      - ff_hot
      - 4 ns
      - schematic
@@ -360,28 +385,28 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - 4 ns
      - schematic
    * - column level error against the count-0 test ladder
-     - 0.029 count
-     - ss_cold
+     - 0.050 count
+     - fs_hot
      - 0.14 count
      - extracted op-amp
    * - the same, 10 mismatch samples
-     - 0.039 count
-     - tt, sample 7
+     - 0.032 count
+     - tt sample 5
      - 0.14 count
      - extracted op-amp
    * - comparator offset change from 0.75 vdd to 0.35, 0.45, 0.55 and 0.65 vdd, mean and three
        sigma, 30 mismatch samples
-     - -7.6 to 8.4, -6.2 to 6.5, -3.6 to 3.4 and -2.1 to 2.0 mV
+     - -7.6 to 8.4, -6.2 to 6.5, -3.6 to 3.4, -2.1 to 2.0 mV
      - tt
      - within 9.5 mV
      - schematic
    * - model against transistors, counts 0 to 16
-     - 0.015 count
+     - 0.020 count
      - tt
      - 0.2 count
      - model and extracted op-amp
    * - the model's step per count
-     - 29.99 mV
+     - 29.98 mV
      - tt
      - 28.5 to 31.5 mV
      - model, from block runs
@@ -410,8 +435,8 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
 The drawn op-amp also passes its own sign-off, ``signoff run signoff/opamp.toml``: zero DRC
 errors, an LVS match, and its unity-gain loop on the extracted netlist at tt, ss_cold and ff_hot.
 
-CI run: ``.ci/run`` at commit 27e92e5 on a clean clone with an empty HOME, on an 8-core machine
-(27 min 36 s).
+CI run: ``.ci/run`` at commit 8037f0c on a clean clone with an empty HOME, on an 8-core machine
+(26 min 4 s, 197 CPU minutes).
 
 Model
 -----

@@ -282,8 +282,9 @@ read by hand. The cases below came from those readings.
      - CI on a 2-core machine: the last runs took 141 to 205 CPU minutes against 120 minutes of
        CI, and slow-rate rows with samples would add more.
      - The slow-rate rows are one nominal run a corner (about 1.5 CPU minutes each), the offset
-       row keeps its 30 samples at 10 MHz, and the sweep runs outside CI. The CPU time of the CI
-       run is recorded in the README.
+       row keeps its 30 samples at 10 MHz, and the sweep runs outside CI. A clean run took
+       201.7 CPU minutes, so the settle bench's held windows and the power bench were shortened;
+       the next took 197 CPU minutes and 26 min 4 s on 8 cores (README).
      - README, CI time
 
 Review of the test sequencer

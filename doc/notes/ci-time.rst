@@ -24,3 +24,18 @@ The changes that brought it back:
 
 A run with all of these but the two halves took 32 min 24 s, and the run with the halves
 27 min 36 s.
+
+CPU time with the 50 ns window
+------------------------------
+
+With the power bench's held-bias column, the slow-rate bench and the doubled tail, a clean run of
+``.ci/run`` at commit 6fc2d07 took 27 min 39 s and 201.7 CPU minutes (user and system time of the
+whole run), over the 200 CPU minutes that a 2-core machine allows within CI's two hours. By the
+runs' folder times the column bench took about 135 of them (fifteen runs of about 9 minutes), the
+offset bench 23, the settle bench 9.4, the slow-rate bench 7.3 and the power bench 7.2. Two
+benches now read less without judging less: the settle bench holds the bias for 200 ns instead of
+500 ns before it takes the final value, and the power bench averages six cycles, three of each
+count, instead of ten.
+
+The next clean run, at commit 8037f0c, took 26 min 4 s and 197.0 CPU minutes; by folder times the
+settle bench took 8.7 CPU minutes and the power bench 5.5.

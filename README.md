@@ -118,16 +118,15 @@ run with:
 | `python3 scripts/drift_table.py` | the held lines' drift over a 1.1 us off phase at tt and ff_hot (doc/notes/held-lines.rst) |
 | `make generate` | types out the parent netlists and the generated benches again |
 
-In the CI run at commit 27e92e5, on a clean clone with an empty HOME on an 8-core machine,
-`.ci/run` took 27 min 36 s (205 CPU minutes), within the 30 minutes that CI aims at; a later run at
-commit 4edc28e, which changed only documents, took 28 min 36 s, and fourteen rows compared
-between the two runs gave the same figures. The column
-bench is most of it: 15 runs (five corners and ten mismatch samples) of about 9.5 minutes of one
-core each (572 s at tt with the extracted op-amp), with reltol at 1e-4, which nearly doubles its
-run time against ngspice's default. The model bench comes next, 5.5 minutes on two cores, because
-it reads its transistor ramp in two halves side by side. signoff starts runs in the order of the
-rows, and the locked rows put the model after the column's two waves of runs, so the model's run
-time adds to the end of CI almost in full.
+In the CI run at commit 8037f0c, on a clean clone with an empty HOME on an 8-core machine,
+`.ci/run` took 26 min 4 s and 197 CPU minutes (user and system time of the whole run), within the
+30 minutes that CI aims at and the 200 CPU minutes that a 2-core machine can give within CI's two
+hours. The column bench is most of it: 15 runs (five corners and ten mismatch samples) of about
+9 minutes of one core each, with reltol at 1e-4, which nearly doubles its run time against
+ngspice's default. The offset bench's 30 samples take about 21 CPU minutes, the settle, slow-rate
+and power benches 5 to 9 each, and the model bench 5.5 minutes on two cores. The run before it, at
+commit 6fc2d07, took 201.7 CPU minutes, after which the settle bench's held windows were cut to
+200 ns and the power bench to six cycles (doc/notes/ci-time.rst).
 
 ## Layout of the project
 
