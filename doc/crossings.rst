@@ -150,7 +150,7 @@ Rows missed
 -----------
 
 wake_excursion misses at five crossings, by 2 to 13 mV, the most at ff_cold_high (62.6 mV). It is
-the overshoot of the wake that the row shows at tt (52.9 mV, listed in signoff/pending): while the
+the overshoot of the wake that the row shows at tt (52.8 mV in CI, listed in signoff/pending): while the
 bias is off d1 drifts toward vdd, so the first stage's mirror starts off at the wake and out rises
 before the loop brings it back. The count-0 shift after a count-16 read stays at 0.039 count or
 less at every crossing, so the excursion does not carry into the next read. The row stays listed,

@@ -159,7 +159,7 @@ work they led to.
      - Fixed at the cause. The op-amp returns out to vcm and settles before en falls, so it wakes
        from its working state (doc/notes/wake-from-working-state.rst). Since the 50 ns window
        (case W1) the return runs in unity gain at the end of the window. A smaller kick from the
-       diode nodes remains: 52.9 mV at tt on the extracted op-amp against the 50 mV row, listed
+       diode nodes remains: 52.8 mV at tt on the extracted op-amp against the 50 mV row, listed
        in signoff/pending.
      - settle bench, rows wake_excursion (50 mV), autozero_history and wake at every corner
    * - C2

@@ -142,4 +142,6 @@ settle bench at tt with the op-amp's schematic (48.1 mV) unless marked extracted
        only 40.2 ns after en at ss_cold
      - no gain, margins gone; dropped
 
-The row wake_excursion stays listed at tt with 52.9 mV.
+The row wake_excursion stays listed at tt. In the CI run at commit 8037f0c, whose settle bench holds
+the bias for 200 ns before its final value, it reads 52.8 mV at tt and 38.3 to 45.7 mV at the
+other corners.
