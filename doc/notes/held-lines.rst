@@ -73,23 +73,22 @@ for 950 ns and reads count 0 again. It prints the shift of the count-0 level at 
 against the 10 MHz level, the wake excursion of the read after the long off phase (as the settle
 bench defines it), and the six nodes' levels 33 ns after en falls and at the end of the off
 phase. The same read with clk low for 150, 250 and 450 ns is the sweep (``make slowrate-sweep``).
-Figures are on the extracted op-amp with the schematics of every other block (``signoff sim
-signoff/olivecolumn.toml slowrate --corner C`` and ``signoff sim signoff/long/slowrate-sweep.toml
-slowrate_450 --corner C``), as count-0 shift and wake excursion:
+Figures are on the extracted op-amp with the schematics of every other block, from one run of
+``make slowrate-sweep`` on a clean clone at commit 8037f0c, as count-0 shift and wake excursion:
 
 =======  =================  =================  =================  =================
 corner   clk low 150 ns     250 ns             450 ns             950 ns (1 MHz)
 =======  =================  =================  =================  =================
-tt                                             0.018, 27.2 mV     0.025, 30.4 mV
-ss_cold                                        0.008, 38.0 mV     0.008, 34.1 mV
+tt       0.012, 43.0 mV     0.014, 37.1 mV     0.018, 27.2 mV     0.025, 30.4 mV
+ss_cold  0.008, 41.7 mV     0.008, 40.3 mV     0.008, 38.0 mV     0.008, 34.1 mV
 ff_hot   0.018, 60.2 mV     0.003, 80.2 mV     0.094, 117.6 mV    0.469, 206.0 mV
-sf_cold                                        0.001, 30.1 mV     0.004, 22.1 mV
+sf_cold  0.001, 38.8 mV     0.000, 35.1 mV     0.001, 30.1 mV     0.004, 22.1 mV
 fs_hot   0.045, 26.6 mV     0.040, 27.7 mV     0.030, 37.7 mV     0.022, 62.5 mV
 =======  =================  =================  =================  =================
 
 The count-0 level holds within 0.1 count up to 450 ns off at every corner, so the datasheet names
 10 down to 2 MHz as the supported rates. At 1 MHz it moves 0.47 count at ff_hot, where d1, d5 and
 o2 reach the rails within the off phase, and the rows slowrate_shift and slowrate_wake stay listed.
-The wake excursion at ff_hot passes 50 mV from 150 ns off on, and at 10 MHz it is 40.5 mV (settle
+The wake excursion at ff_hot passes 50 mV from 150 ns off on, and at 10 MHz it is 40.6 mV (settle
 bench). o2 starts the window far below its working level, so the output device xm9 wakes strongly
 on and out rises before the loop catches it.
