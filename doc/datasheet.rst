@@ -349,6 +349,11 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - ss_cold, ff_hot
      - 10 to 40 uA
      - schematic
+   * - phase edges out of order or missing, six cycles with tm changing
+     - 0
+     - every corner
+     - 0
+     - schematic
    * - smallest gap between dependent phase edges
      - 0.66 ns
      - ff_hot

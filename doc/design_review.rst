@@ -237,19 +237,19 @@ read by hand. The cases below came from those readings.
      - Fixed (doc/notes/bias-window.rst, with its budget and three recorded attempts). The end of
        the window is timed by clk's falling edge, en rises after copies of the hold and return
        delays, the return runs in unity gain, and the first stage's tail doubles to 80 uA for its
-       slew. en is high 48.6 to 49.3 ns (phases bench, schematic phase generator), the supply
-       current is 317 uA at tt and 0.54 of the same column with the bias held on (power bench,
-       extracted op-amp).
-     - phases bench, rows bias_window and vout_valid at every corner; power bench, rows
+       slew. In the CI run at commit 8037f0c en is high 48.6 to 49.3 ns (phases bench, schematic
+       phase generator), and the supply current is 317 uA at tt, 0.54 of the same column with the
+       bias held on (power bench, extracted op-amp).
+     - phases bench, rows bias_window, vout_valid and phase_order at every corner; power bench, rows
        supply_current and bias_saving at tt
    * - V1
      - Every corner, count 16. A decision on clk's falling edge, 49 ns after en, followed by a
        4 ns hold and a return slewed at i_tail/cm1 (43 V/us at ss_cold) cannot end by en + 50 ns,
        and a window ended by a delay from en spreads 1.6 to 1 over the corners.
      - Fixed with W1. The decision stays on clk's falling edge and moves inside the window,
-       34 to 41 ns after en. The output still holds the count 41.3 ns or more after en, and the
-       settle bench takes its final value at clk's falling edge of a 500 ns window, which holds
-       the bias on.
+       34 to 41 ns after en. The output still holds the count 41.3 ns or more after en (CI run
+       at commit 8037f0c), and the settle bench takes its final value at clk's falling edge of a
+       200 ns clk-high window, which holds the bias on.
      - phases bench, rows vout_valid and decision_time; settle row; column bench, rows test_level
        and column
    * - W4

@@ -240,6 +240,10 @@ while k lt cycles
   if delay gt en_high
     let en_high = delay
   end
+  * an en that never falls reads as a window of a second
+  if en_fall le en_rise
+    let en_high = 1
+  end
   let delay = xen_fall - en_rise
   if delay lt valid
     let valid = delay
