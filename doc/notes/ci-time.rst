@@ -39,3 +39,9 @@ count, instead of ten.
 
 The next clean run, at commit 8037f0c, took 26 min 4 s and 197.0 CPU minutes; by folder times the
 settle bench took 8.7 CPU minutes and the power bench 5.5.
+
+The run after it, at commit 0955b04, ran the same decks with one more row read from the phases
+bench and took 31 min 6 s and 237.8 CPU minutes, with nothing else running on the machine. The
+CPU time of identical work varies by about a fifth between runs on this machine, so 197 CPU
+minutes leaves no margin: the column bench, 15 runs of about 9 minutes, is where a further cut
+would have to come from, by reading fewer cycles without judging less.

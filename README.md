@@ -126,7 +126,11 @@ hours. The column bench is most of it: 15 runs (five corners and ten mismatch sa
 ngspice's default. The offset bench's 30 samples take about 21 CPU minutes, the settle, slow-rate
 and power benches 5 to 9 each, and the model bench 5.5 minutes on two cores. The run before it, at
 commit 6fc2d07, took 201.7 CPU minutes, after which the settle bench's held windows were cut to
-200 ns and the power bench to six cycles (doc/notes/ci-time.rst).
+200 ns and the power bench to six cycles (doc/notes/ci-time.rst). The last run, at commit
+0955b04, which adds only the phase_order row to the same benches, took 31 min 6 s and 237.8 CPU
+minutes on the same machine, over both the 30 minutes and the 200 CPU minutes. The same decks thus
+vary by a fifth in CPU time from run to run here, so the margin under 200 CPU minutes is not
+held, and CI's time stays an open item.
 
 ## Layout of the project
 
