@@ -1,5 +1,5 @@
 """Types out the column's transient benches (tb/column.sp, offset.sp, settle.sp, power.sp, offcur.sp,
-slowrate.sp, drift.sp and the model bench's column halves) from their read sequences."""
+slowrate.sp, drift.sp, coupling.sp and the model bench's column halves) from their read sequences."""
 
 import sys
 from dataclasses import dataclass, field
@@ -20,6 +20,9 @@ SAMPLE_BEFORE_FALL_NS = 1.0
 DECISION_AFTER_FALL_NS = 45.0
 LONG_HIGH_NS = 200.0
 
+# a run ends this long after the last level or bit that it reads
+RUN_TAIL_NS = 5.0
+
 # clk low of the slowest named read rate, 1 MHz
 SLOW_LOW_NS = 950.0
 SWEEP_LOW_NS = (150, 250, 450)
@@ -33,9 +36,6 @@ HELD_LINES = ("vbn", "vbp", "s10", "d1", "d5", "o2")
 
 # written pattern, row 0 first
 PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1]
-
-# row inputs read against that pattern, row 0 in the lowest bit
-MIXED_INPUTS = [0xFFFF, 0x5A3C, 0xC3A5]
 
 
 @dataclass
@@ -64,27 +64,24 @@ def column_cycles() -> list[Cycle]:
     zeros = sum(1 << row for row, bit in enumerate(PATTERN) if not bit)
     everything = thermometer(ROWS)
     cycles = [Cycle(kind="warmup", writes=[(ones, 1), (zeros, 0)])]
-    for row in range(ROWS):
-        cycles.append(Cycle(inputs=1 << row, expect=PATTERN[row], kind="readback"))
 
-    # products of mixed weights and mixed inputs
-    for inputs in MIXED_INPUTS:
-        cycles.append(Cycle(inputs=inputs, expect=bin(inputs & ones).count("1"), kind="mixed"))
-    cycles[-1].writes = [(everything, 1)]
+    # the pattern and its complement as row inputs: a lost one lowers the first count, a stray one
+    # raises the second from 0, so every stored bit shows in a count
+    complement = Cycle(inputs=zeros, expect=0, kind="mixed", writes=[(everything, 1)])
+    cycles += [Cycle(inputs=ones, expect=bin(ones).count("1"), kind="mixed"), complement]
 
     for count in ramp_order():
         cycles.append(Cycle(inputs=thermometer(count), expect=count, kind="ramp"))
 
     # test-mode bits half a count either side of both ends of the range, in counts below vcm: counts 0
-    # and 16 at thresholds outside the range, and a readback of a cell that holds 0 and count 15 at
-    # thresholds inside it, so both answers are asked at both ends without an extra read
+    # and 16 at thresholds outside the range, and the complement read and count 15 at thresholds
+    # inside it, so both answers are asked at both ends without an extra read
     first_zero = next(cycle for cycle in cycles if cycle.kind == "ramp" and cycle.expect == 0)
     first_full = next(cycle for cycle in cycles if cycle.kind == "ramp" and cycle.expect == ROWS)
-    empty_read = next(cycle for cycle in cycles if cycle.kind == "readback" and cycle.expect == 0)
     last_but_one = next(cycle for cycle in cycles if cycle.kind == "ramp" and cycle.expect == ROWS - 1)
     first_zero.test, first_zero.threshold = True, -0.5
     first_full.test, first_full.threshold = True, ROWS + 0.5
-    empty_read.test, empty_read.threshold = True, 0.5
+    complement.test, complement.threshold = True, 0.5
     last_but_one.test, last_but_one.threshold = True, ROWS - 1.5
     return cycles
 
@@ -135,6 +132,19 @@ def slowrate_cycles(low_ns: float = SLOW_LOW_NS) -> list[Cycle]:
     ]
 
 
+def coupling_cycles() -> list[Cycle]:
+    everything = thermometer(ROWS)
+
+    # the first window after the write still leaves vout 0.05 mV (tt) to 0.15 mV (ff_hot) short of its
+    # steady level, more than the coupling itself, so one read is spent before the two that count
+    return [
+        Cycle(kind="warmup", writes=[(everything, 0)]),
+        Cycle(kind="warmup"),
+        Cycle(expect=0, kind="inputs_low"),
+        Cycle(inputs=everything, expect=0, kind="inputs_high"),
+    ]
+
+
 def starts(cycles: list[Cycle]) -> list[float]:
     times, now = [], 5.0
     for cycle in cycles:
@@ -149,6 +159,15 @@ def sample_times(cycles: list[Cycle]) -> list[tuple[float, float]]:
     begin = starts(cycles)
     return [(begin[k] + cycle.high_ns - SAMPLE_BEFORE_FALL_NS,
              begin[k] + cycle.high_ns + DECISION_AFTER_FALL_NS) for k, cycle in enumerate(cycles)]
+
+
+def run_end(cycles: list[Cycle]) -> float:
+    """End of a run that reads vout in each read cycle and the comparator bit in test cycles."""
+    reads = []
+    for cycle, (level_ns, bit_ns) in zip(cycles, sample_times(cycles)):
+        if cycle.expect is not None:
+            reads.append(bit_ns if cycle.test else level_ns)
+    return max(reads) + RUN_TAIL_NS
 
 
 class Wave:
@@ -222,11 +241,11 @@ def stimulus(cycles: list[Cycle], copies: tuple[str, ...] = ("",)) -> list[str]:
 
 def held_column() -> list[str]:
     """The column with the op-amp's en tied high and enb low, every other block as switched."""
-    switched = "xamp col vcm vout vout rst rstb az azb en enb iref vdd vss chargeamp"
+    switched = "xamp vcm col vout en enb iref vdd vss opamp"
     text = netlists.olivecolumn("olivecolumn_held")
     if switched not in text:
         raise ValueError("the column's charge amplifier line has changed; update held_column")
-    text = text.replace(switched, "xamp col vcm vout vout rst rstb az azb vdd vss iref vdd vss chargeamp")
+    text = text.replace(switched, "xamp vcm col vout vdd vss iref vdd vss opamp")
     return text.splitlines()[2:]
 
 
@@ -238,9 +257,9 @@ def column_pins(copy: str = "") -> str:
 
 def harness(title: str, cycles: list[Cycle], metered: bool = False, held: bool = False,
             shunt: str = "1e12") -> list[str]:
-    lines = [title, NOTE, "", ".include spice/chargeamp.spice"]
+    lines = [title, NOTE, ""]
     if metered:
-        lines += ["* the column with its charge amplifier on a supply of its own"]
+        lines += ["* the column with its op-amp on a supply of its own"]
         lines += netlists.olivecolumn("olivecolumn_metered", "vdda").splitlines()[2:]
     else:
         lines += [".include spice/olivecolumn.spice", ""]
@@ -285,8 +304,9 @@ def harness(title: str, cycles: list[Cycle], metered: bool = False, held: bool =
         f".option method=gear klu reltol=1e-4 rshunt={shunt} itl1=1000",
     ]
     if shunt != "1e12":
-        lines[-1:-1] = ["* the column bench's mismatch samples stopped on a time step too small at vcm, near en",
-                        "* rising and xen rising, with the 1 TOhm shunt; 100 GOhm lets them run through"]
+        lines[-1:-1] = ["* with the 1 TOhm shunt some mismatch samples of the column and offset benches, and the decks",
+                        "* with the op-amp on its own supply, stopped on a time step too small in the first cycles;",
+                        f"* {float(shunt) / 1e9:g} GOhm lets this one run through and still converge in its operating point"]
     if metered:
         lines += ["", "* the op-amp and its bias switch on their own supply", "vdda vdda 0 {vdd}"]
     return lines
@@ -294,8 +314,8 @@ def harness(title: str, cycles: list[Cycle], metered: bool = False, held: bool =
 
 def column_deck() -> str:
     cycles = column_cycles()
-    end = starts(cycles)[-1]
-    lines = harness("olivecolumn: pattern readback, count ramp and test-mode bits", cycles, shunt="1e11")
+    end = run_end(cycles)
+    lines = harness("olivecolumn: pattern and complement reads, count ramp and test-mode bits", cycles, shunt="1e11")
     lines += [
         ".control",
         "save v(vout) v(above) v(vcm)",
@@ -310,9 +330,9 @@ def column_deck() -> str:
 
 def offset_deck() -> str:
     cycles = offset_cycles()
-    end = starts(cycles)[-1]
+    end = run_end(cycles)
     sample, _ = sample_times(cycles)[-1]
-    lines = harness("olivecolumn: output offset at count 0", cycles)
+    lines = harness("olivecolumn: output offset at count 0", cycles, shunt="5e11")
     lines += [
         ".control",
         "save v(vout) v(vcm)",
@@ -331,8 +351,9 @@ def offset_deck() -> str:
 def settle_deck() -> str:
     cycles = settle_cycles()
     begin = starts(cycles)
-    end = begin[-1]
-    lines = harness("olivecolumn: settling of the 0 to 16, 16 to 0 and 0 to 8 transitions", cycles, metered=True)
+    end = run_end(cycles)
+    lines = harness("olivecolumn: settling of the 0 to 16, 16 to 0 and 0 to 8 transitions", cycles, metered=True,
+                    shunt="5e11")
 
     # the final value is vout at clk's falling edge, where the comparator decides, and not a fixed
     # time after en, because en rises a corner-dependent delay after clk
@@ -433,7 +454,7 @@ def offcur_deck() -> str:
     cycles = offcur_cycles()
     begin = starts(cycles)
     lines = harness("olivecolumn: op-amp supply current with the bias off, after counts 0 and 16",
-                    cycles, metered=True)
+                    cycles, metered=True, shunt="1e11")
     lines += [
         "",
         ".control",
@@ -476,7 +497,7 @@ def slowrate_deck(title: str = "olivecolumn: count-0 read after a count-16 read 
     end = begin[slow] + cycles[slow].high_ns + 10
     if max(after_ns) + 30 > low_ns:
         raise ValueError("a held-line sample falls outside the off phase")
-    nets = [f"v(xdut.xamp.xamp.{net})" for net in HELD_LINES]
+    nets = [f"v(xdut.xamp.{net})" for net in HELD_LINES]
     lines = harness(title, cycles)
     lines += [
         "",
@@ -537,6 +558,34 @@ def slowrate_deck(title: str = "olivecolumn: count-0 read after a count-16 read 
     return "\n".join(lines)
 
 
+def coupling_deck() -> str:
+    cycles = coupling_cycles()
+    end = run_end(cycles)
+    low, high = (next(k for k, cycle in enumerate(cycles) if cycle.kind == kind)
+                 for kind in ("inputs_low", "inputs_high"))
+    times = sample_times(cycles)
+    lines = harness("olivecolumn: count-0 output with every row input low and high, all weights 0", cycles)
+    lines += [
+        "",
+        ".control",
+        "save v(vout) v(vdd)",
+        f"tran 0.5n {end:g}n",
+        "let step = v(vdd)[0]/40",
+        f"meas tran vout_low find v(vout) at={times[low][0]:g}n",
+        f"meas tran vout_high find v(vout) at={times[high][0]:g}n",
+        "let coupling_count = abs(vout_high - vout_low)/step",
+        "let inputs_low_mv = 1e3*vout_low",
+        "let inputs_high_mv = 1e3*vout_high",
+        'echo "coupling_count = $&coupling_count"',
+        'echo "inputs_low_mv = $&inputs_low_mv"',
+        'echo "inputs_high_mv = $&inputs_high_mv"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def drift_deck() -> str:
     return slowrate_deck("olivecolumn: held lines over a 1.1 us off phase after a count-16 read",
                          DRIFT_LOW_NS, DRIFT_AFTER_NS)
@@ -557,7 +606,6 @@ def model_column_deck(half: str) -> str:
         ".include header.spice",
         ".include cells.spice",
         ".include params.spice",
-        ".include spice/chargeamp.spice",
         ".include spice/olivecolumn.spice",
         "",
         "* supply, vcm from the SoC through 1 kOhm",
@@ -641,6 +689,7 @@ def main() -> None:
     (ROOT / "tb" / "offcur.sp").write_text(offcur_deck())
     (ROOT / "tb" / "slowrate.sp").write_text(slowrate_deck())
     (ROOT / "tb" / "drift.sp").write_text(drift_deck())
+    (ROOT / "tb" / "coupling.sp").write_text(coupling_deck())
     for low in SWEEP_LOW_NS:
         (ROOT / "tb" / "sweep" / f"slowrate_{low}.sp").write_text(
             slowrate_deck(f"olivecolumn: count-0 read after a count-16 read and a {low} ns off phase", float(low)))

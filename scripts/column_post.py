@@ -65,9 +65,9 @@ def figures(levels: list[float], bits: list[float], cycles: list[benches.Cycle],
     zero = ramp_levels[counts == 0].mean()
     test_level = np.abs((zero - ramp_levels) / nominal - counts).max()
 
-    errors = {"readback": 0, "mixed": 0, "ramp": 0, "test": 0}
+    errors = {"mixed": 0, "ramp": 0, "test": 0}
     for cycle, level, bit in zip(cycles, levels, bits):
-        if cycle.kind in ("readback", "mixed", "ramp"):
+        if cycle.kind in ("mixed", "ramp"):
             estimate = (intercept - level) / step
             if abs(estimate - cycle.expect) >= 0.5:
                 errors[cycle.kind] += 1
@@ -78,7 +78,6 @@ def figures(levels: list[float], bits: list[float], cycles: list[benches.Cycle],
 
     return {
         "errors": sum(errors.values()),
-        "readback_errors": errors["readback"],
         "mixed_errors": errors["mixed"],
         "ramp_errors": errors["ramp"],
         "test_errors": errors["test"],
@@ -95,9 +94,9 @@ def main() -> int:
     time, vout, above = read_wrdata((folder / "column.data").read_text())
     cycles = benches.column_cycles()
     levels, bits = [], []
-    for level_ns, bit_ns in benches.sample_times(cycles):
+    for cycle, (level_ns, bit_ns) in zip(cycles, benches.sample_times(cycles)):
         levels.append(sample(time, vout, level_ns * 1e-9))
-        bits.append(sample(time, above, bit_ns * 1e-9))
+        bits.append(sample(time, above, bit_ns * 1e-9) if cycle.test else 0.0)
     for name, value in figures(levels, bits, cycles, vdd).items():
         print(f"{name} = {value:.6g}")
     first = {}

@@ -63,20 +63,47 @@ def crossing(time: np.ndarray, values: np.ndarray, level: float, rising: bool, a
     return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
 
 
-def unit_ratio(netlist: str, chargeamp: str) -> tuple[float, float, float]:
-    """Cu over Cf from the unit in cim_cell and the feedback units of the charge amplifier."""
-    cell = re.search(r"^\.subckt cim_cell\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
-    if not cell:
-        raise BenchError("cim_cell is not in the netlist")
-    units = re.findall(r"^x\S*\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", cell.group(1), re.M | re.I)
-    if len(units) != 1:
-        raise BenchError(f"cim_cell holds {len(units)} cap_cmim, not one")
-    feedback = re.findall(r"^xcf\d+\s+col\s+out\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", chargeamp, re.M | re.I)
+def subcircuit(netlist: str, name: str) -> str | None:
+    found = re.search(rf"^\.subckt {name}\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    return found.group(1) if found else None
+
+
+def capacitors(body: str) -> list[tuple[str, str, float]]:
+    """The cap_cmim instances of a subcircuit: top plate, bottom plate and area in um^2."""
+    found = []
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[3].lower() != "cap_cmim" or not fields[0].lower().startswith("x"):
+            continue
+        sizes = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
+        try:
+            width, length = (float(sizes[key].rstrip("u")) for key in ("w", "l"))
+        except (KeyError, ValueError):
+            raise BenchError(f"a cap_cmim without a readable size: {line.strip()}") from None
+        found.append((fields[1].lower(), fields[2].lower(), width * length))
+    return found
+
+
+def unit_ratio(netlist: str) -> float:
+    """Cu over Cf from the units of the array, drawn and extracted or from its schematic."""
+    array = subcircuit(netlist, "cim_array")
+    if array is None:
+        raise BenchError("cim_array is not in the netlist")
+    units = capacitors(array)
+    feedback = [area for plus, minus, area in units if (plus, minus) == ("col", "out")]
+    cells = [area for plus, minus, area in units if plus == "col" and minus not in ("out", "vdd", "vss")]
+    if not cells:
+        cell = subcircuit(netlist, "cim_cell")
+        if cell is None:
+            raise BenchError("the array holds no unit of its own and cim_cell is not in the netlist")
+        cells = [area for plus, _, area in capacitors(cell) if plus == "col"]
+        if len(cells) != 1:
+            raise BenchError(f"cim_cell holds {len(cells)} units on col, not one")
+    elif len(cells) != ROWS:
+        raise BenchError(f"the array holds {len(cells)} units on col besides the feedback units, not {ROWS}")
     if not feedback:
-        raise BenchError("the charge amplifier holds no feedback units")
-    cu_w, cu_l = (float(value) for value in units[0])
-    cf_area = sum(float(w) * float(l) for w, l in feedback)
-    return cu_w * cu_l / cf_area, cu_w, cu_l
+        raise BenchError("the array holds no feedback units")
+    return float(np.mean(cells)) / sum(feedback)
 
 
 def settling(time: np.ndarray, vout: np.ndarray, start: float, end: float) -> tuple[float, float]:
@@ -223,8 +250,8 @@ def main() -> int:
     if not (folder / "spice").exists():
         (folder / "spice").symlink_to(ROOT / "spice")
 
-    cu_over_cf, cu_w, cu_l = unit_ratio(netlist.read_text(), (ROOT / "spice" / "chargeamp.spice").read_text())
-    params = [f".param cu_w={cu_w}u cu_l={cu_l}u level={0.75 * vdd}"]
+    cu_over_cf = unit_ratio(netlist.read_text())
+    params = [f".param level={0.75 * vdd}"]
     (folder / "params.spice").write_text("\n".join(params) + "\n")
     for deck in ["chargeamp.sp", "loop.sp", "comparator.sp"] + [f"{half}.sp" for half in MODEL_HALVES]:
         shutil.copy(DECKS / deck, folder / deck)

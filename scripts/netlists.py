@@ -7,29 +7,60 @@ FEEDBACK_UNITS = 40
 CELLS = 16
 
 
-def chargeamp() -> str:
+# fixed-size switch leaves, so that no drawn cell stands for two sizes
+SWITCHES = {
+    "reset_switch": ("0.5u", "2u", "col to vcm, conducting only near vcm; the pmos carries it"),
+    "autozero_switch": ("1u", "4u", "col to out in unity gain; twice the reset switch for the op-amp's load"),
+}
+
+
+def switch(name: str) -> str:
+    wn, wp, reason = SWITCHES[name]
+    return "\n".join([
+        NOTE,
+        f"* {reason}",
+        f".subckt {name} a b on onb vdd vss",
+        f"xn a on  b vss sg13_lv_nmos w={wn} l=0.13u",
+        f"xp a onb b vdd sg13_lv_pmos w={wp} l=0.13u",
+        f".ends {name}",
+        "",
+    ])
+
+
+def cim_array() -> str:
+    """The drawn array: sixteen cells, the feedback capacitor and the switches on col."""
+    words = " ".join(f"word{row}" for row in range(CELLS))
+    rows = " ".join(f"xb{row}" for row in range(CELLS))
     lines = [
         NOTE,
-        ".subckt chargeamp col vcm drive out rst rstb az azb en enb iref vdd vss",
+        f".subckt cim_array {words} bl blb {rows} col out vcm rst rstb az azb vdd vss",
         "",
-        "* op-amp, inverting input on the column",
-        "* drive and out are one net in the column; the loop bench opens them for its probe",
-        "xamp vcm col drive en enb iref vdd vss opamp",
+        "* cells",
+    ]
+    for row in range(CELLS):
+        lines.append(f"xcell{row} word{row} bl blb xb{row} col vdd vss cim_cell")
+    lines += [
         "",
-        "* reset and auto-zero switches, both conducting only near vcm",
-        "xrst col vcm rst rstb vdd vss tgate wn=0.5u wp=2u l=0.13u",
-        "xaz col out az azb vdd vss tgate wn=1u wp=4u l=0.13u",
+        "* reset and auto-zero switches",
+        "xrst col vcm rst rstb vdd vss reset_switch",
+        "xaz col out az azb vdd vss autozero_switch",
         "",
-        "* feedback capacitor, top plates on the column",
+        "* feedback capacitor, forty units of cu, top plates on col",
     ]
     for unit in range(FEEDBACK_UNITS):
         lines.append(f"xcf{unit} col out cap_cmim w=2.6u l=2.6u")
-    lines += ["", ".ends chargeamp", ""]
+    lines += ["", ".ends cim_array", ""]
     return "\n".join(lines)
 
 
+def array_pins() -> str:
+    words = " ".join(f"word{row}" for row in range(CELLS))
+    rows = " ".join(f"xb{row}" for row in range(CELLS))
+    return f"{words} bl blb {rows}"
+
+
 def olivecolumn(name: str = "olivecolumn", amplifier_supply: str = "vdd") -> str:
-    """The column; the offcur bench puts the charge amplifier on a supply of its own."""
+    """The column; the offcur bench puts the op-amp on a supply of its own."""
     rows = " ".join(f"x{row}" for row in range(CELLS))
     words = " ".join(f"wl{row}" for row in range(CELLS))
     extra = "" if amplifier_supply == "vdd" else f" {amplifier_supply}"
@@ -40,7 +71,8 @@ def olivecolumn(name: str = "olivecolumn", amplifier_supply: str = "vdd") -> str
         "* phases, bias and read-out",
         "xphases clk tm rst rstb az azb en enb xen wen cclk vdd vss phases",
         "xbias iref vdd vss biasgen",
-        f"xamp col vcm vout vout rst rstb az azb en enb iref {amplifier_supply} vss chargeamp",
+        f"xamp vcm col vout en enb iref {amplifier_supply} vss opamp",
+        f"xarray {array_pins()} col vout vcm rst rstb az azb vdd vss cim_array",
         "xcomparator vout vth cclk above vdd vss strongarm",
         "",
         "* write driver",
@@ -48,9 +80,6 @@ def olivecolumn(name: str = "olivecolumn", amplifier_supply: str = "vdd") -> str
         "xblb_driver blb d vdd vss sg13g2_inv_2",
         "",
         "* estimated wire loads",
-        "xcol_wire col vss cparasitic c=25f",
-        "xbl_wire bl vss cparasitic c=20f",
-        "xblb_wire blb vss cparasitic c=20f",
         "xxen_wire xen vss cparasitic c=25f",
         "xwen_wire wen vss cparasitic c=25f",
         "xen_wire en vss cparasitic c=15f",
@@ -62,20 +91,21 @@ def olivecolumn(name: str = "olivecolumn", amplifier_supply: str = "vdd") -> str
         "xvcm_decap vcm vss cap_cmim w=50u l=50u",
         "xvth_decap vth vss cap_cmim w=18u l=18u",
         "",
-        "* row drivers, gated word lines and cells",
+        "* row drivers and gated word lines",
     ]
     for row in range(CELLS):
         lines += [
             f"xrow{row} xb{row} x{row} xen vdd vss sg13g2_nand2_1",
             f"xword{row} word{row} wl{row} wen vdd vss sg13g2_and2_1",
-            f"xcell{row} word{row} bl blb xb{row} col vdd vss cim_cell",
         ]
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
 
 
 def main() -> None:
-    (ROOT / "spice" / "chargeamp.spice").write_text(chargeamp())
+    for name in SWITCHES:
+        (ROOT / "spice" / f"{name}.spice").write_text(switch(name))
+    (ROOT / "spice" / "cim_array.spice").write_text(cim_array())
     (ROOT / "spice" / "olivecolumn.spice").write_text(olivecolumn())
 
 

@@ -1,7 +1,5 @@
 charge amplifier output noise in the amplify phase, from .noise
 
-.include spice/chargeamp.spice
-
 * supply, vcm from the SoC through 1 kOhm, bias from the generator
 vdd vdd 0 {vdd}
 vcm_source vcm_source 0 dc {0.75*vdd} ac 1
@@ -14,28 +12,12 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 vaz az 0 0
 vazb azb 0 {vdd}
-xamp col vcm out out rst rstb az azb vdd 0 iref vdd 0 chargeamp
+xamp vcm col out vdd 0 iref vdd 0 opamp
+xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd col out vcm rst rstb az azb vdd 0 cim_array
 
-* the column's 16 cells with their plates low, and the wire
-xcell0 0 bl blb vdd col vdd 0 cim_cell
-xcell1 0 bl blb vdd col vdd 0 cim_cell
-xcell2 0 bl blb vdd col vdd 0 cim_cell
-xcell3 0 bl blb vdd col vdd 0 cim_cell
-xcell4 0 bl blb vdd col vdd 0 cim_cell
-xcell5 0 bl blb vdd col vdd 0 cim_cell
-xcell6 0 bl blb vdd col vdd 0 cim_cell
-xcell7 0 bl blb vdd col vdd 0 cim_cell
-xcell8 0 bl blb vdd col vdd 0 cim_cell
-xcell9 0 bl blb vdd col vdd 0 cim_cell
-xcell10 0 bl blb vdd col vdd 0 cim_cell
-xcell11 0 bl blb vdd col vdd 0 cim_cell
-xcell12 0 bl blb vdd col vdd 0 cim_cell
-xcell13 0 bl blb vdd col vdd 0 cim_cell
-xcell14 0 bl blb vdd col vdd 0 cim_cell
-xcell15 0 bl blb vdd col vdd 0 cim_cell
+* the array's bit lines held, with the cells' word lines low and plates low
 rbl bl 0 1k
 rblb blb vdd 1k
-xcol_wire col 0 cparasitic c=25f
 
 * vout: comparator input, wire and the next stage's 0.5 pF
 xcomparator out vcm 0 above vdd 0 strongarm

@@ -1,7 +1,8 @@
 op-amp loop gain in unity-gain auto-zero, through a Tian probe at the op-amp output
 
-.include spice/chargeamp.spice
-.include spice/tgate.spice
+.include spice/cim_array.spice
+.include spice/reset_switch.spice
+.include spice/autozero_switch.spice
 .include spice/biasgen.spice
 .include spice/cim_cell.spice
 .include spice/strongarm.spice
@@ -22,30 +23,16 @@ vaz az 0 {vdd}
 vazb azb 0 0
 
 * op-amp with its feedback network and switches, probe between drive and out
-xamp col vcm drive out rst rstb az azb en enb iref vdd 0 chargeamp
+xamp vcm col drive en enb iref vdd 0 opamp
+xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd col out vcm rst rstb az azb vdd 0 cim_array
 vprobe out drive dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
-* the column's 16 cells with their plates low, and the wire
-xcell0 0 bl blb vdd col vdd 0 cim_cell
-xcell1 0 bl blb vdd col vdd 0 cim_cell
-xcell2 0 bl blb vdd col vdd 0 cim_cell
-xcell3 0 bl blb vdd col vdd 0 cim_cell
-xcell4 0 bl blb vdd col vdd 0 cim_cell
-xcell5 0 bl blb vdd col vdd 0 cim_cell
-xcell6 0 bl blb vdd col vdd 0 cim_cell
-xcell7 0 bl blb vdd col vdd 0 cim_cell
-xcell8 0 bl blb vdd col vdd 0 cim_cell
-xcell9 0 bl blb vdd col vdd 0 cim_cell
-xcell10 0 bl blb vdd col vdd 0 cim_cell
-xcell11 0 bl blb vdd col vdd 0 cim_cell
-xcell12 0 bl blb vdd col vdd 0 cim_cell
-xcell13 0 bl blb vdd col vdd 0 cim_cell
-xcell14 0 bl blb vdd col vdd 0 cim_cell
-xcell15 0 bl blb vdd col vdd 0 cim_cell
+* the array's bit lines held, with the cells' word lines low and plates low
 rbl bl 0 1k
 rblb blb vdd 1k
-xcol_wire col 0 cparasitic c=20f
+* this configuration simulates the array from its schematic, so col keeps its estimated wire
+xcol_wire col 0 cparasitic c=25f
 
 * vout: comparator input, wire and the next stage's 0.5 pF
 xcomparator out vcm 0 above vdd 0 strongarm

@@ -12,15 +12,16 @@ vtm tm_source 0 pwl(0 {vdd} 180n {vdd} 180.2n 0 259.5n 0 259.7n {vdd} 385n {vdd}
 xclk_buffer clk clk_source vdd 0 sg13g2_buf_2
 xtm_buffer tm tm_source vdd 0 sg13g2_buf_1
 
-.include spice/chargeamp.spice
-
 xdut clk tm rst rstb az azb en enb xen wen cclk vdd 0 phases
 
 * column loads
-* rst, rstb, az, azb, en and enb drive the column's own charge amplifier (its tgates and the
-* op-amp's switch gates), cclk its strongarm, and xen and wen the b inputs of its 16 row nand2_1
-* and 16 word-line and2_1, each net with the column's estimated wire
-xamp col vcm vout vout rst rstb az azb en enb iref vdd 0 chargeamp
+* rst, rstb, az and azb drive the column's own array (its reset and auto-zero switches), en and
+* enb the op-amp's switch gates, cclk its strongarm, and xen and wen the b inputs of its 16 row
+* nand2_1 and 16 word-line and2_1, each net outside the array with the column's estimated wire
+xamp vcm col vout en enb iref vdd 0 opamp
+xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd col vout vcm rst rstb az azb vdd 0 cim_array
+rbl bl 0 1k
+rblb blb vdd 1k
 xcomparator vout vth cclk above vdd 0 strongarm
 xen_wire en 0 cparasitic c=15f
 xenb_wire enb 0 cparasitic c=15f
@@ -37,27 +38,8 @@ xword_p vdd wen vdd vdd sg13_lv_pmos w=13.44u l=0.13u ng=16
 
 * the charge amplifier's surroundings in the column
 xbias iref vdd 0 biasgen
-xcol_wire col 0 cparasitic c=25f
 xvout_wire vout 0 cparasitic c=30f
 xvout_load vout 0 cap_cmim w=18u l=18u
-
-* unit capacitors of the 16 cells, bottom plates low as at count 0
-xplate0 col 0 cap_cmim w=2.6u l=2.6u
-xplate1 col 0 cap_cmim w=2.6u l=2.6u
-xplate2 col 0 cap_cmim w=2.6u l=2.6u
-xplate3 col 0 cap_cmim w=2.6u l=2.6u
-xplate4 col 0 cap_cmim w=2.6u l=2.6u
-xplate5 col 0 cap_cmim w=2.6u l=2.6u
-xplate6 col 0 cap_cmim w=2.6u l=2.6u
-xplate7 col 0 cap_cmim w=2.6u l=2.6u
-xplate8 col 0 cap_cmim w=2.6u l=2.6u
-xplate9 col 0 cap_cmim w=2.6u l=2.6u
-xplate10 col 0 cap_cmim w=2.6u l=2.6u
-xplate11 col 0 cap_cmim w=2.6u l=2.6u
-xplate12 col 0 cap_cmim w=2.6u l=2.6u
-xplate13 col 0 cap_cmim w=2.6u l=2.6u
-xplate14 col 0 cap_cmim w=2.6u l=2.6u
-xplate15 col 0 cap_cmim w=2.6u l=2.6u
 
 * references through the source's 1 kOhm, decoupled as in the column
 vcm_source vcm_source 0 {0.75*vdd}
@@ -68,10 +50,10 @@ rth vth_source vth 1k
 xvth_decap vth 0 cap_cmim w=18u l=18u
 
 * klu, because the default sparse solver reaches NaN in the operating point at ss_cold
-* a 1 TOhm shunt on every node gives the op-amp's inner nodes, which float while en is low,
-* a dc path; without it the operating point at ss_cold fails, and with fast passives at -40 C
-* and 1.08 V it also needs itl1=1000
-.option method=gear reltol=1e-4 klu rshunt=1e12 itl1=1000
+* a shunt on every node gives the op-amp's inner nodes, which float while en is low, a dc path;
+* without it the operating point at ss_cold fails, and with fast passives at -40 C and 1.08 V it
+* also needs itl1=1000; with the drawn array that crossing converges at 500 GOhm and not at 1 TOhm
+.option method=gear reltol=1e-4 klu rshunt=5e11 itl1=1000
 
 .control
 save v(vdd) v(clk) v(tm) v(rst) v(rstb) v(az) v(azb) v(en) v(enb) v(xen) v(wen) v(cclk)

@@ -75,24 +75,39 @@ def test_half_the_step_is_caught():
     assert result["step_mv"] == pytest.approx(15.0)
 
 
-def test_wrong_readback_counts_once():
-    cycles = benches.column_cycles()
-    levels = ideal_levels(cycles)
-    first = next(k for k, cycle in enumerate(cycles) if cycle.kind == "readback" and cycle.expect == 0 and not cycle.test)
-    levels[first] -= STEP
-    result = column_post.figures(levels, ideal_bits(cycles, levels), cycles, VDD)
-    assert result["readback_errors"] == 1
-    assert result["errors"] == 1
+def mixed_index(cycles, inputs):
+    return next(k for k, cycle in enumerate(cycles) if cycle.kind == "mixed" and cycle.inputs == inputs)
 
 
-def test_wrong_mixed_read_counts_once():
+def test_lost_one_in_the_pattern_read_counts_once():
     cycles = benches.column_cycles()
+    ones = sum(1 << row for row, bit in enumerate(benches.PATTERN) if bit)
     levels = ideal_levels(cycles)
-    first = next(k for k, cycle in enumerate(cycles) if cycle.kind == "mixed")
-    levels[first] += STEP
+    levels[mixed_index(cycles, ones)] += STEP
     result = column_post.figures(levels, ideal_bits(cycles, levels), cycles, VDD)
     assert result["mixed_errors"] == 1
     assert result["errors"] == 1
+
+
+def test_stray_one_in_the_complement_read_misses_its_count_and_test_bit():
+    cycles = benches.column_cycles()
+    zeros = sum(1 << row for row, bit in enumerate(benches.PATTERN) if not bit)
+    levels = ideal_levels(cycles)
+    levels[mixed_index(cycles, zeros)] -= STEP
+    result = column_post.figures(levels, ideal_bits(cycles, levels), cycles, VDD)
+    assert result["mixed_errors"] == 1
+    assert result["test_errors"] == 1
+    assert result["errors"] == 2
+
+
+def test_shift_under_half_a_count_is_no_error():
+    cycles = benches.column_cycles()
+    levels = ideal_levels(cycles)
+    for k, cycle in enumerate(cycles):
+        if cycle.kind == "mixed":
+            levels[k] += 0.4 * STEP if cycle.expect else -0.4 * STEP
+    result = column_post.figures(levels, ideal_bits(cycles, levels), cycles, VDD)
+    assert result["errors"] == 0
 
 
 def test_swapped_comparator_bits_are_all_wrong():
@@ -142,13 +157,16 @@ def test_whole_file_gives_figures(tmp_path):
     cycles = benches.column_cycles()
     levels = ideal_levels(cycles)
     bits = ideal_bits(cycles, levels)
+    # the run ends after the last level, before the last cycle's comparator bit
     rows = []
-    for (level_ns, bit_ns), level, bit in zip(benches.sample_times(cycles), levels, bits):
+    for cycle, (level_ns, bit_ns), level, bit in zip(cycles, benches.sample_times(cycles), levels, bits):
         for time in (level_ns - 0.5, level_ns + 0.5):
             rows.append((time, level, bit if time > level_ns else 0.0))
-        for time in (bit_ns - 0.5, bit_ns + 0.5):
-            rows.append((time, level, bit))
+        if cycle.test:
+            for time in (bit_ns - 0.5, bit_ns + 0.5):
+                rows.append((time, level, bit))
     rows.sort()
+    assert rows[-1][0] < benches.sample_times(cycles)[-1][1]
     text = "".join(f"{t * 1e-9:.6e} {v:.6e} {t * 1e-9:.6e} {b:.6e}\n" for t, v, b in rows)
     (tmp_path / "column.data").write_text(text)
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "column_post.py")],

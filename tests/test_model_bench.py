@@ -66,16 +66,31 @@ def test_thresholds_alternate_half_a_count_about_the_crossing():
 
 
 def test_unit_ratio_reads_the_cell_and_the_feedback_units():
-    netlist = ".subckt cim_cell wl bl blb xb col vdd vss\nxunit col plate cap_cmim w=2.6u l=2.9u\n.ends\n"
-    chargeamp = "".join(f"xcf{k} col out cap_cmim w=2.6u l=2.6u\n" for k in range(40))
-    ratio, width, length = model_bench.unit_ratio(netlist, chargeamp)
-    assert ratio == pytest.approx(2.9 / 2.6 / 40)
-    assert (width, length) == (2.6, 2.9)
+    netlist = (".subckt cim_cell wl bl blb xb col vdd vss\nxunit col plate cap_cmim w=2.6u l=2.9u\n.ends\n"
+               ".subckt cim_array col out vdd vss\n"
+               + "".join(f"xcf{k} col out cap_cmim w=2.6u l=2.6u\n" for k in range(40)) + ".ends\n")
+    assert model_bench.unit_ratio(netlist) == pytest.approx(2.9 / 2.6 / 40)
 
 
-def test_unit_ratio_without_a_cell_fails():
+def test_unit_ratio_reads_an_extracted_array():
+    units = "".join(f"X{k} col xcell{k}_plate cap_cmim l=2.6u w=2.6u\n" for k in range(16))
+    feedback = "".join(f"X{k + 16} col out cap_cmim l=2.6u w=2.6u\n" for k in range(39))
+    dummy = "X99 vss vss cap_cmim l=2.6u w=2.6u\n"
+    wide = "X98 col out cap_cmim l=2.6u w=5.2u\n"
+    netlist = ".subckt cim_array col out vdd vss\n" + units + feedback + dummy + wide + ".ends\n"
+    assert model_bench.unit_ratio(netlist) == pytest.approx(1 / 41)
+    reversed_order = netlist.replace("l=2.6u w=2.6u", "w=2.6u l=2.6u")
+    assert model_bench.unit_ratio(reversed_order) == pytest.approx(1 / 41)
+
+
+def test_unit_ratio_without_an_array_or_with_a_unit_missing_fails():
     with pytest.raises(model_bench.BenchError):
-        model_bench.unit_ratio(".subckt other a b\n.ends\n", "xcf0 col out cap_cmim w=2.6u l=2.6u\n")
+        model_bench.unit_ratio(".subckt other a b\n.ends\n")
+    units = "".join(f"X{k} col xcell{k}_plate cap_cmim l=2.6u w=2.6u\n" for k in range(15))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.unit_ratio(".subckt cim_array col out\n" + units + "X20 col out cap_cmim l=2.6u w=2.6u\n.ends\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.unit_ratio(".subckt cim_array col out\nX20 col out cap_cmim l=2.6u\n.ends\n")
 
 
 def test_read_columns_refuses_garbled_and_short_lines(tmp_path):

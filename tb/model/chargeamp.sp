@@ -3,7 +3,6 @@ model block run: charge amplifier offset, step and settling
 .include header.spice
 .include cells.spice
 .include params.spice
-.include spice/chargeamp.spice
 
 * supply, vcm from the SoC through 1 kOhm
 vdd vdd 0 {vdd}
@@ -23,44 +22,49 @@ xselect_wire select 0 cparasitic c=10f
 * phases, bias and amplifier as in the column
 xphases clk 0 rst rstb az azb en enb xen wen cclk vdd 0 phases
 xbias iref vdd 0 biasgen
-xamp col vcm vout vout rst rstb az azb en enb iref vdd 0 chargeamp
+xamp vcm col vout en enb iref vdd 0 opamp
 
-* sixteen unit capacitors, their plates driven like the cells' product gates
-xplate0 plate0 select xen vdd 0 sg13g2_and2_1
-xplate1 plate1 select xen vdd 0 sg13g2_and2_1
-xplate2 plate2 select xen vdd 0 sg13g2_and2_1
-xplate3 plate3 select xen vdd 0 sg13g2_and2_1
-xplate4 plate4 select xen vdd 0 sg13g2_and2_1
-xplate5 plate5 select xen vdd 0 sg13g2_and2_1
-xplate6 plate6 select xen vdd 0 sg13g2_and2_1
-xplate7 plate7 select xen vdd 0 sg13g2_and2_1
-xplate8 plate8 select xen vdd 0 sg13g2_and2_1
-xplate9 plate9 select xen vdd 0 sg13g2_and2_1
-xplate10 plate10 select xen vdd 0 sg13g2_and2_1
-xplate11 plate11 select xen vdd 0 sg13g2_and2_1
-xplate12 plate12 select xen vdd 0 sg13g2_and2_1
-xplate13 plate13 select xen vdd 0 sg13g2_and2_1
-xplate14 plate14 select xen vdd 0 sg13g2_and2_1
-xplate15 plate15 select xen vdd 0 sg13g2_and2_1
-xunit0 col plate0 cap_cmim w={cu_w} l={cu_l}
-xunit1 col plate1 cap_cmim w={cu_w} l={cu_l}
-xunit2 col plate2 cap_cmim w={cu_w} l={cu_l}
-xunit3 col plate3 cap_cmim w={cu_w} l={cu_l}
-xunit4 col plate4 cap_cmim w={cu_w} l={cu_l}
-xunit5 col plate5 cap_cmim w={cu_w} l={cu_l}
-xunit6 col plate6 cap_cmim w={cu_w} l={cu_l}
-xunit7 col plate7 cap_cmim w={cu_w} l={cu_l}
-xunit8 col plate8 cap_cmim w={cu_w} l={cu_l}
-xunit9 col plate9 cap_cmim w={cu_w} l={cu_l}
-xunit10 col plate10 cap_cmim w={cu_w} l={cu_l}
-xunit11 col plate11 cap_cmim w={cu_w} l={cu_l}
-xunit12 col plate12 cap_cmim w={cu_w} l={cu_l}
-xunit13 col plate13 cap_cmim w={cu_w} l={cu_l}
-xunit14 col plate14 cap_cmim w={cu_w} l={cu_l}
-xunit15 col plate15 cap_cmim w={cu_w} l={cu_l}
+* the array, every cell written to 1 in the first write window, rows selected together
+xarray word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 bl blb xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 xb8 xb9 xb10 xb11 xb12 xb13 xb14 xb15 col vout vcm rst rstb az azb vdd 0 cim_array
+vdata data 0 {vdd}
+xbl_driver bl data vdd 0 sg13g2_buf_2
+xblb_driver blb data vdd 0 sg13g2_inv_2
+vword_source word_source 0 pwl(0 0 62n 0 62.3n {vdd} 82n {vdd} 82.3n 0)
+rword word_source word_input 1k
+xrow0 xb0 select xen vdd 0 sg13g2_nand2_1
+xword0 word0 word_input wen vdd 0 sg13g2_and2_1
+xrow1 xb1 select xen vdd 0 sg13g2_nand2_1
+xword1 word1 word_input wen vdd 0 sg13g2_and2_1
+xrow2 xb2 select xen vdd 0 sg13g2_nand2_1
+xword2 word2 word_input wen vdd 0 sg13g2_and2_1
+xrow3 xb3 select xen vdd 0 sg13g2_nand2_1
+xword3 word3 word_input wen vdd 0 sg13g2_and2_1
+xrow4 xb4 select xen vdd 0 sg13g2_nand2_1
+xword4 word4 word_input wen vdd 0 sg13g2_and2_1
+xrow5 xb5 select xen vdd 0 sg13g2_nand2_1
+xword5 word5 word_input wen vdd 0 sg13g2_and2_1
+xrow6 xb6 select xen vdd 0 sg13g2_nand2_1
+xword6 word6 word_input wen vdd 0 sg13g2_and2_1
+xrow7 xb7 select xen vdd 0 sg13g2_nand2_1
+xword7 word7 word_input wen vdd 0 sg13g2_and2_1
+xrow8 xb8 select xen vdd 0 sg13g2_nand2_1
+xword8 word8 word_input wen vdd 0 sg13g2_and2_1
+xrow9 xb9 select xen vdd 0 sg13g2_nand2_1
+xword9 word9 word_input wen vdd 0 sg13g2_and2_1
+xrow10 xb10 select xen vdd 0 sg13g2_nand2_1
+xword10 word10 word_input wen vdd 0 sg13g2_and2_1
+xrow11 xb11 select xen vdd 0 sg13g2_nand2_1
+xword11 word11 word_input wen vdd 0 sg13g2_and2_1
+xrow12 xb12 select xen vdd 0 sg13g2_nand2_1
+xword12 word12 word_input wen vdd 0 sg13g2_and2_1
+xrow13 xb13 select xen vdd 0 sg13g2_nand2_1
+xword13 word13 word_input wen vdd 0 sg13g2_and2_1
+xrow14 xb14 select xen vdd 0 sg13g2_nand2_1
+xword14 word14 word_input wen vdd 0 sg13g2_and2_1
+xrow15 xb15 select xen vdd 0 sg13g2_nand2_1
+xword15 word15 word_input wen vdd 0 sg13g2_and2_1
 
-* loads: column wire, comparator, vout wire and the next stage's 0.5 pF
-xcol_wire col 0 cparasitic c=25f
+* loads: comparator, vout wire and the next stage's 0.5 pF
 xcomparator vout vcm cclk above vdd 0 strongarm
 xvout_wire vout 0 cparasitic c=30f
 xload vout 0 cap_cmim w=18u l=18u

@@ -3,7 +3,6 @@ model block run: charge amplifier loop gain at low frequency
 .include header.spice
 .include cells.spice
 .include params.spice
-.include spice/chargeamp.spice
 
 * supply and vcm
 vdd vdd 0 {vdd}
@@ -19,28 +18,14 @@ vaz az 0 0
 vazb azb 0 {vdd}
 
 * amplifier with a Tian probe between drive and out
-xamp col vcm drive out rst rstb az azb vdd 0 iref vdd 0 chargeamp
+xamp vcm col drive vdd 0 iref vdd 0 opamp
+xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd col out vcm rst rstb az azb vdd 0 cim_array
+rbl bl 0 1k
+rblb blb vdd 1k
 vprobe out drive dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
-* sixteen unit capacitors with their plates low, and the loads
-xunit0 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit1 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit2 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit3 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit4 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit5 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit6 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit7 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit8 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit9 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit10 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit11 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit12 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit13 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit14 col 0 cap_cmim w={cu_w} l={cu_l}
-xunit15 col 0 cap_cmim w={cu_w} l={cu_l}
-xcol_wire col 0 cparasitic c=25f
+* the array with its word lines and plates low, and the loads
 xcomparator out vcm 0 above vdd 0 strongarm
 xout_wire out 0 cparasitic c=30f
 xload out 0 cap_cmim w=18u l=18u
