@@ -17,6 +17,8 @@ pytest:
 
 gds:
 	$(PYTHON) layout/opamp.py build/gds/opamp.gds
+	$(PYTHON) layout/cim_cell.py build/gds/cim_cell.gds
+	$(PYTHON) layout/cim_array.py build/gds/cim_array.gds
 
 # the configurations run side by side, each in its own build/signoff folder, and print in turn
 signoff: gds
@@ -39,21 +41,23 @@ biasstart-slow:
 		signoff sim signoff/long/olivecolumn-ramps.toml biasstart_200us --corner $$corner || exit 1; \
 	done
 
-# each block's shortest bench once at the crossings of signoff/long/crossings.toml, two runs at a time
+# each block's shortest bench once at the crossings of signoff/long, CROSSING_JOBS runs at a time
 # a missed row is printed and the runs go on; only a run without figures fails the target
+CROSSING_JOBS ?= 2
+CROSSINGS := ss_cold_high ff_hot_low ff_cold_high ss_fastpass_low ss_fastpass_high ff_slowpass_low ff_slowpass_high
 crossings: gds
 	@rm -rf build/crossings && mkdir -p build/crossings
-	@for bench in cell strongarm phases biasstart biasstart_1us loop settle; do \
-		for corner in ss_cold_high ff_hot_low ff_cold_high ss_fastpass_low ss_fastpass_high ff_slowpass_low ff_slowpass_high; do \
-			echo $$bench $$corner; \
-		done; \
-	done | xargs -L 1 -P 2 sh -c '\
-		log=build/crossings/$$0.$$1.txt; \
-		signoff sim signoff/long/crossings.toml $$0 --corner $$1 -j 1 --out build/crossings/$$0/$$1 > $$log 2>&1; \
+	@for corner in $(CROSSINGS); do \
+		echo cell-crossings cell $$corner; \
+		echo array-crossings cim_array $$corner; \
+		for bench in strongarm phases biasstart biasstart_1us loop settle; do echo crossings $$bench $$corner; done; \
+	done | xargs -L 1 -P $(CROSSING_JOBS) sh -c '\
+		log=build/crossings/$$1.$$2.txt; \
+		signoff sim signoff/long/$$0.toml $$1 --corner $$2 -j 1 --out build/crossings/$$1/$$2 > $$log 2>&1; \
 		status=$$?; \
 		cat $$log; \
 		if ! grep -q "^Not a sign-off" $$log || grep -q ", not measured" $$log || { [ $$status -ne 0 ] && ! grep -q ", missed" $$log; }; then \
-			echo "$$0 at $$1 gave no figures, see $$log" > build/crossings/$$0.$$1.failed; \
+			echo "$$1 at $$2 gave no figures, see $$log" > build/crossings/$$1.$$2.failed; \
 		fi; \
 		true'
 	@echo "missed rows:"; grep -h "^row .*, missed" build/crossings/*.txt || echo "none"

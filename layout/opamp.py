@@ -3,10 +3,7 @@ import sys
 
 import klayout.db as db
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-os.environ.setdefault("KLAYOUT_PATH", KIT)
-sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from drawing import Builder, picture, snap
 
 # rows: name, bottom of the active area, strap side, stub slot parity, device groups
 # device groups, one pcell each: name, kind, l, finger width, strip nets, gate nets, strap sides
@@ -93,49 +90,18 @@ STRAP = 0.38
 STRAP_HEIGHT = 0.30
 
 
-class Builder:
+class RowBuilder(Builder):
+    """The builder with the stubs and device extents that the rows leave for the tracks."""
+
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("opamp")
-        self.cells = {}
+        super().__init__("opamp")
         self.stubs = []
         self.extents = {}
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise SystemExit(f"no pcell {name} in SG13_dev")
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-
-    def box(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*layer)
-        x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
-        self.top.shapes(index).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def via(self, bottom, top, x, y):
-        self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
-
-    def shapes(self, cell, layer):
-        index = self.layout.layer(*layer)
-        boxes = {shape.dbbox() for shape in cell.shapes(index).each()}
-        return sorted(boxes, key=lambda box: (box.left, box.bottom))
 
 
 def require(condition, message):
     if not condition:
         raise SystemExit(f"layout/opamp.py: {message}")
-
-
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
 
 
 def slots(x0, x1, parity):
@@ -404,19 +370,9 @@ def build_labels(builder, heights, reach):
         builder.top.shapes(index).insert(db.DText(port, db.DTrans(db.DVector(x, track))))
 
 
-def picture(layout_path, image_path):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(layout_path, True)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(image_path, 640, 400)
-
-
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/opamp.gds"
-    builder = Builder()
+    builder = RowBuilder()
     width = build_rows(builder)
     heights = track_heights()
     ends = {}
@@ -429,7 +385,7 @@ def main():
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     builder.layout.write(out)
     os.makedirs("doc", exist_ok=True)
-    picture(out, os.path.join("doc", "opamp_layout.png"))
+    picture(out, os.path.join("doc", "opamp_layout.png"), 640, 400)
 
 
 if __name__ == "__main__":
