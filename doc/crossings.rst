@@ -30,30 +30,33 @@ Running the crossings
 ---------------------
 
 ``signoff/long/crossings.toml`` includes ``signoff/olivecolumn.toml`` and adds only the seven
-corners, so the benches, cells, rows and limits are those of the sign-off. The Makefile's
-``signoff`` target reads only ``signoff/*.toml``, which keeps ``signoff/long/`` out of CI.
+corners, so the benches, cells, rows and limits are those of the sign-off;
+``signoff/long/cell-crossings.toml`` and ``signoff/long/array-crossings.toml`` do the same for the
+drawn cell's and the drawn array's own configurations. The Makefile's ``signoff`` target reads only
+``signoff/*.toml``, which keeps ``signoff/long/`` out of CI.
 
 ::
 
-    make crossings
+    make crossings CROSSING_JOBS=5
 
-builds the op-amp's layout (target ``gds``) and runs ``signoff sim signoff/long/crossings.toml
-BENCH --corner CROSSING`` for every bench below at every crossing, two runs at a time, each on one
+draws the layouts (target ``gds``) and runs ``signoff sim CONFIG BENCH --corner CROSSING`` for
+every bench below at every crossing, CROSSING_JOBS runs at a time (two unless set), each on one
 core. The printed output of a run goes to ``build/crossings/BENCH.CROSSING.txt``, and its deck,
 netlists and ngspice log to ``build/crossings/BENCH/CROSSING/``. A missed row is printed and the
 runs go on. At the end the target lists the missed rows, and it fails if any run gave no figures.
-The 49 runs took about 30 minutes on two cores, beside other runs.
+The 56 runs took about 6 minutes with five at a time on an 8-core machine.
 
 =============  ================================================  ================================
 bench          block                                             rows
 =============  ================================================  ================================
-cell           cim_cell, two cells on shared bit lines           cell_write_read
+cell           cim_cell, two drawn cells on shared bit lines     cell_write_read
+cim_array      the drawn array with an ideal op-amp's out        array_step, array_coupling
 strongarm      strongarm                                         comparator, comparator_time
-phases         phases, driving the charge amplifier's switches   phase_gap, autozero_delay,
+phases         phases, driving the array's switches              phase_gap, autozero_delay,
                                                                  decision_time
 biasstart      biasgen on a 10 us supply ramp                    bias_startup, bias_leg
 biasstart_1us  biasgen on a 1 us supply ramp                     bias_startup_1us, bias_leg_1us
-loop           opamp in the charge amplifier, both phases        the phase and gain margins
+loop           opamp and array, both phases                      the phase and gain margins
 settle         opamp wake and settling in the whole column       settle, wake, wake_excursion,
                                                                  autozero_history
 =============  ================================================  ================================
@@ -61,14 +64,15 @@ settle         opamp wake and settling in the whole column       settle, wake, w
 Results
 -------
 
-The benches phases, loop and settle simulate the op-amp as extracted by Magic from
-``build/gds/opamp.gds``, with its wiring capacitance, and every other block from its schematic,
-with junction areas and estimated wire loads. The benches cell, strongarm, biasstart and
-biasstart_1us simulate schematics only. The closing line of each run names the schematics that it
-simulated, and each run's netlist names the extracted op-amp. All figures come from one run of
-``make crossings``, and each is the named bench at the named crossing. A figure that misses its
-row is marked missed. These figures are from the design with the 50 ns bias window
-(doc/notes/bias-window.rst), in which every run went through.
+The benches phases, loop and settle simulate the op-amp and the array as extracted by Magic from
+``build/gds/opamp.gds`` and ``build/gds/cim_array.gds``, with their wiring capacitance, and every
+other block from its schematic, with junction areas and estimated wire loads. The benches cell and
+cim_array simulate the extracted cell and array alone, and strongarm, biasstart and biasstart_1us
+simulate schematics only. All figures come from one run of ``make crossings`` on the drawn array,
+and each is the named bench at the named crossing. The phases bench at ss_fastpass_low first failed
+its operating point there; it ran again with the 500 GOhm node shunt that the deck now uses
+(doc/notes/convergence.rst), and its figures are from that run. A figure that misses its row is
+marked missed.
 
 Cell and comparator (benches cell and strongarm):
 
@@ -85,20 +89,35 @@ ff_slowpass_low   0                0                    1.13
 ff_slowpass_high  0                0                    0.86
 ================  ===============  ===================  ===============
 
+Array (bench cim_array):
+
+================  ===============  =================
+crossing          array_step       array_coupling
+================  ===============  =================
+limit             28.5 to 31.5 mV  at most 0.1 count
+ss_cold_high      30.00            4.5e-06
+ff_hot_low        29.96            2.8e-05
+ff_cold_high      29.99            0.0e+00
+ss_fastpass_low   29.99            0.0e+00
+ss_fastpass_high  30.00            0.0e+00
+ff_slowpass_low   29.96            2.8e-05
+ff_slowpass_high  29.96            2.3e-05
+================  ===============  =================
+
 Phase generator (bench phases):
 
-================  ===============  ==============  =============  =============  ===============
+================  ===============  ==============  =============  =============  ==============
 crossing          phase_gap        autozero_delay  decision_time  bias_window    vout_valid
-================  ===============  ==============  =============  =============  ===============
+================  ===============  ==============  =============  =============  ==============
 limit             at least 0.5 ns  6 to 11 ns      at least 4 ns  at most 50 ns  at least 40 ns
 ss_cold_high      1.01             9.42            6.58           48.96          42.68
 ff_hot_low        0.73             6.76            4.78           49.13          44.65
 ff_cold_high      0.67             6.40            4.39           49.26          45.14
-ss_fastpass_low   0.97             7.42            5.62           48.78          43.51
-ss_fastpass_high  0.74             6.59            4.69           49.13          44.73
-ff_slowpass_low   1.00             9.68            6.72           48.99          42.56
+ss_fastpass_low   0.97             7.42            5.62           48.77          43.52
+ss_fastpass_high  0.75             6.60            4.69           49.12          44.73
+ff_slowpass_low   1.00             9.68            6.73           48.99          42.55
 ff_slowpass_high  0.92             9.29            6.33           49.13          43.06
-================  ===============  ==============  =============  =============  ===============
+================  ===============  ==============  =============  =============  ==============
 
 Bias generator (benches biasstart and biasstart_1us; the final leg current is the same in both):
 
@@ -107,12 +126,12 @@ crossing          bias_startup   bias_startup_1us  bias_leg
 ================  =============  ================  ===========
 limit             at most 12 us  at most 3 us      10 to 40 uA
 ss_cold_high      8.10           0.80              13.7
-ff_hot_low        8.20           1.00              29.4
-ff_cold_high      7.90           0.80              18.4
+ff_hot_low        8.20           0.99              29.4
+ff_cold_high      7.89           0.80              18.4
 ss_fastpass_low   8.10           0.90              17.0
 ss_fastpass_high  8.20           0.80              17.8
 ff_slowpass_low   7.79           1.20              22.3
-ff_slowpass_high  7.59           1.00              23.1
+ff_slowpass_high  7.59           0.99              23.1
 ================  =============  ================  ===========
 
 Loop margins (bench loop). The loop crosses 0 dB once at every crossing, so the margin at the last
@@ -122,13 +141,13 @@ crossing equals the one at the first (rows phase_margin_last and phase_margin_au
 crossing          phase_margin     gain_margin    phase_margin_autozero  gain_margin_autozero
 ================  ===============  =============  =====================  ====================
 limit             at least 55 deg  at least 6 dB  at least 45 deg        at least 6 dB
-ss_cold_high      80.7             10.78          70.8                   9.11
-ff_hot_low        77.6             12.18          65.2                   9.63
-ff_cold_high      78.4             9.00           66.4                   6.27
-ss_fastpass_low   75.2             12.51          59.5                   10.48
-ss_fastpass_high  77.3             10.73          63.9                   8.42
-ff_slowpass_low   80.5             12.15          71.2                   10.27
-ff_slowpass_high  82.1             10.39          74.5                   8.38
+ss_cold_high      80.7             10.85          70.0                   8.982
+ff_hot_low        77.6             12.10          64.0                   9.293
+ff_cold_high      78.4             8.97           65.1                   5.995 missed
+ss_fastpass_low   75.3             12.32          58.2                   10.042
+ss_fastpass_high  77.4             10.66          62.5                   8.094
+ff_slowpass_low   80.5             12.19          70.5                   10.111
+ff_slowpass_high  82.1             10.49          73.9                   8.277
 ================  ===============  =============  =====================  ====================
 
 Wake and settling (bench settle):
@@ -137,25 +156,31 @@ Wake and settling (bench settle):
 crossing          settle              wake          wake_excursion  autozero_history
 ================  ==================  ============  ==============  =================
 limit             at most 0.25 count  at most 5 ns  at most 50 mV   at most 0.1 count
-ss_cold_high      0.011               3.78          58.3 missed     0.007
-ff_hot_low        0.011               1.39          32.7            0.010
-ff_cold_high      0.007               4.92          62.6 missed     0.004
-ss_fastpass_low   0.012               2.10          52.0 missed     0.039
-ss_fastpass_high  0.006               3.53          60.7 missed     0.004
-ff_slowpass_low   0.010               3.46          46.2            0.009
-ff_slowpass_high  0.010               3.31          54.0 missed     0.013
+ss_cold_high      0.011               4.02          56.9 missed     0.004
+ff_hot_low        0.007               1.39          30.9            0.008
+ff_cold_high      0.005               5.03 missed   59.0 missed     0.007
+ss_fastpass_low   0.011               2.12          48.5            0.030
+ss_fastpass_high  0.005               3.79          58.8 missed     0.000
+ff_slowpass_low   0.007               3.45          45.3            0.008
+ff_slowpass_high  0.007               3.55          51.4 missed     0.013
 ================  ==================  ============  ==============  =================
 
 Rows missed
 -----------
 
-wake_excursion misses at five crossings, by 2 to 13 mV, the most at ff_cold_high (62.6 mV). It is
-the overshoot of the wake that the row shows at tt (52.8 mV in CI, listed in signoff/pending): while the
+wake_excursion misses at four crossings, by 1 to 9 mV, the most at ff_cold_high (59.0 mV). It is
+the overshoot of the wake that the row shows at tt (51.8 mV, listed in signoff/pending): while the
 bias is off d1 drifts toward vdd, so the first stage's mirror starts off at the wake and out rises
-before the loop brings it back. The count-0 shift after a count-16 read stays at 0.039 count or
+before the loop brings it back. The count-0 shift after a count-16 read stays at 0.030 count or
 less at every crossing, so the excursion does not carry into the next read. The row stays listed,
 with its attempts in doc/notes/bias-window.rst.
 
+At ff_cold_high the auto-zero loop's gain margin reads 5.995 dB against 6 dB, and the wake takes
+5.03 ns against 5 ns. With the array's schematic and its 25 fF col estimate they read 6.27 dB and
+4.92 ns; the drawn col carries 56 fF, most of it to the Metal4 vss sheets that shield it from the
+row lines, and in unity gain that load sits on the op-amp's output. Both are listed in
+signoff/pending under cross_corners.
+
 The landed design before the 50 ns window missed gain_margin_autozero at ff_cold_high (5.62 dB)
 and stopped on a time step in the settle bench at ff_slowpass_high; with the doubled tail and the
-new end of the window the first reads 6.27 dB and the second runs through.
+new end of the window the first read 6.27 dB and the second runs through.

@@ -616,6 +616,85 @@ Amplify-phase loop gain and phase at tt.
 
 Supply current of the whole column over a count-16 and a count-0 cycle at tt.
 
+Layout
+------
+
+The op-amp and the array are drawn from the kit's PCells by scripts under layout/ and checked by
+their own sign-off configurations: zero errors in the kit's DRC deck, an LVS match, and rows on
+the extracted block alone. The column's rows simulate both extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Block
+     - Size
+     - Contents
+   * - cim_cell
+     - 4.8 x 4.2 um
+     - 6T latch, product NOR2 and the 2.6 x 2.6 um unit capacitor over them; bl, blb, vdd and
+       vss (a Metal4 sheet) run through vertically, wl and xb across on Metal3, col on a
+       TopMetal1 strap over the unit
+   * - cim_array
+     - 47.8 x 78.6 um
+     - sixteen cells stacked by translation with a dummy unit at each end, Cf as three columns
+       of 16, 16 and 8 units at the cells' pitch inside a ring of dummy units, the reset and
+       auto-zero switches at the op-amp's edge
+   * - opamp
+     - see the picture
+     - common-centroid input pair and mirrors, Miller capacitors and nulling resistors beside
+       the output stage
+
+The step is set by the ratio of each cell's Cu, with the wiring from col to its plate, to Cf, with
+the wiring from col to out. Every unit is drawn at 2.6 x 2.6 um, so the extracted units' ratio is
+exactly 1/40, and each Cf column's col strap sees its plates as a cell's strap sees its own. The
+row lines run under each cell's Metal4 vss sheet and col's bus enters the column below the first
+row, so the extraction finds no capacitance from any row line to col.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - col's extracted wiring (scripts/array_wiring.py)
+     - Figure
+     - Source
+   * - to out, besides the forty units
+     - 13.92 fF
+     - extracted array
+   * - to the sixteen plates, besides their units
+     - 5.52 fF
+     - extracted array
+   * - to the word and row lines
+     - 0 fF
+     - extracted array
+   * - to the supplies, vcm and the switch lines
+     - 36.78 fF
+     - extracted array
+   * - in all
+     - 56.23 fF
+     - extracted array
+   * - step these imply at 1.2 V with the kit's typical 10.556 fF unit
+     - 29.99 mV
+     - extracted array
+   * - step of the array with an ideal op-amp, simulated (array_step), tt
+     - 29.995 mV
+     - extracted array
+   * - step of the whole column, tt (step row)
+     - 29.96 mV
+     - extracted array and op-amp
+   * - the same with the array's schematic and estimated col wire
+     - 29.98 mV
+     - schematic array, extracted op-amp
+
+.. image:: cim_cell_layout.png
+
+The cell (layout/cim_cell.py).
+
+.. image:: cim_array_layout.png
+
+The array (layout/cim_array.py): the cells on the left, Cf's three columns in their dummy ring, the
+switches at the lower right.
+
 .. image:: opamp_layout.png
 
 The drawn op-amp (layout/opamp.py).

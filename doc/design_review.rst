@@ -287,6 +287,57 @@ read by hand. The cases below came from those readings.
        the next took 197 CPU minutes and 26 min 4 s on 8 cores (README).
      - README, CI time
 
+The array drawn
+---------------
+
+Cases V3 and V4 were raised on the plan for the drawn array; A1 and A2 came from its extraction and
+from the column benches once they ran on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - V3
+     - The charge amplifier used one tgate subcircuit at two sizes (rst 0.5/2 um, az 1/4 um), and
+       signoff simulates every instance of a drawn cell from its one extraction, so a drawn tgate
+       would fail LVS or run both switches at one size.
+     - Fixed for the array. scripts/netlists.py types out reset_switch and autozero_switch at
+       their own sizes, and the array draws each once; tgate is gone. The delay cell, used at
+       several sizes, stays inside the phase generator until that is drawn.
+     - LVS of cim_array (signoff/cim_array.toml), which compares device sizes
+   * - V4
+     - Drawn and listed cell by cell, the array would leave the col route to a parent that no
+       bench extracts, and dropping the 25 fF col wire estimate would flatter the feedback
+       factor; the extracted units' ratio is 1.000 by construction and shows nothing.
+     - Fixed. The sixteen cells, Cf, both switches and the col route are one drawn leaf,
+       cim_array, and the column benches simulate its extraction with the op-amp's. col carries
+       56.2 fF of wiring, 13.92 fF of it to out besides the units and 5.52 fF to the plates;
+       the row lines reach col through no extracted capacitance, because each cell's Metal4 vss
+       sheet lies between its row lines and col and col's bus enters the column below the first
+       row (doc/notes/array-layout.rst).
+     - array_wiring figures and row array_row_wiring (1 fF); rows array_step and
+       array_coupling on the array alone; coupling row on the column at every corner
+   * - A1
+     - tt, extracted array, first drawing. col reached out through 15.67 fF of wiring against
+       forty cells' 13.0 fF to their plates, so the step came out 0.6% low (29.79 mV in the
+       column bench) and took 0.108 count of the 0.14-count test window at count 16.
+     - Fixed. Cf is drawn as three stand-alone columns whose col straps see their plates as a
+       cell's strap sees its own, out's via in the auto-zero switch jogs away from col, and a
+       TopMetal2 strap over the cells balances the switch's remaining 0.8 fF. The array's own
+       step is 29.995 mV at tt.
+     - array_step; step and test_level rows on the column
+   * - A2
+     - Every bench with the op-amp on its own supply (settle, offcur), tt. Once the op-amp
+       became a direct instance of the column, both stopped at 77 ns on a time step too small at
+       clk, within the first write window, with the 1 TOhm node shunt.
+     - Fixed with the 100 GOhm shunt that the column bench already used
+       (doc/notes/convergence.rst).
+     - settle and offcur benches at every corner
+
 Review of the test sequencer
 ----------------------------
 

@@ -272,3 +272,8 @@ the metered supply. The deck's control block is then replaced by one that does t
 The copy runs with ``ngspice -b run.sp``, with the kit's OSDI models loaded by a .spiceinit like
 signoff's, in about 80 s of CPU. Two checks confirm the run: the currents into the terminals on
 vdd must add up to the bench's i(vdda), and each device's terminal currents must add up to zero.
+
+These names are those of the column in which the op-amp sat inside a charge-amplifier parent. The
+column now places the op-amp directly (xdut.xamp.NODE), and the reset and auto-zero switches sit
+in the drawn array on vdd, so the offcur bench's vdda carries the op-amp alone and the switches'
+n-wells need no source of their own.

@@ -16,6 +16,12 @@ after clk falls, once the comparator has decided and the op-amp has brought out 
 unity gain, so the op-amp always goes off, and wakes, in the same state. A StrongARM comparator
 gives a production tester one bit per read against a threshold that the tester supplies.
 
+The op-amp and the array are drawn. The array (layout/cim_array.py) holds the sixteen cells, each
+a 4.8 by 4.2 um tile drawn under the kit's ordinary rules (layout/cim_cell.py), the forty units of
+Cf at the cells' pitch among dummy units, and the reset and auto-zero switches, with col routed
+between them and shielded from the row lines. The column's benches simulate the extracted op-amp
+and the extracted array.
+
 ```
  x[15:0] ──► row NAND2 ──xb[i]──┐                  vcm ──┐
  wl[15:0] ─► AND wen ────wl[i]──┤                        │ rst
@@ -39,13 +45,13 @@ the real-number model, the noise estimate and the main curves.
 
 In the last CI run every row of `signoff run signoff/olivecolumn.toml` is met except those
 listed in `signoff/pending` with their reasons; the figures, corners and sources are in the
-datasheet's characteristics table. The column benches simulate the drawn op-amp's extracted
-netlist with the schematics of every other block.
+datasheet's characteristics table. The column benches simulate the extracted netlists of the
+drawn op-amp and the drawn array, with the schematics of every other block.
 
 | row | limit | status |
 |---|---|---|
-| wrong reads (readback, mixed reads, counts 0 to 16, test-mode bits) | 0 | met at every corner |
-| output step | 28.5 to 31.5 mV at tt | met |
+| wrong reads (pattern and complement reads, counts 0 to 16, test-mode bits) | 0 | met at every corner |
+| output step | 28.5 to 31.5 mV at tt | met: 29.96 mV on the extracted array, 29.98 mV on its schematic |
 | deviation from the best-fit line | 0.3 count | met at every corner and in 10 mismatch samples |
 | output offset at count 0, mean and three sigma | within 18 mV | met, 30 mismatch samples |
 | distance from the final value 40 ns after en | 0.25 count | met at every corner |
@@ -62,11 +68,24 @@ netlist with the schematics of every other block.
 | count-0 shift and wake after a 1 MHz off phase (own rows) | 0.1 count, 50 mV | met at tt, ss_cold and sf_cold; missed at ff_hot (both) and fs_hot (wake), listed |
 | test window: column level error and comparator offset change (own rows) | 0.14 count, 9.5 mV | met |
 | test-mode run of the sequencer's RTL on the transistor column (own row) | 0 wrong bits at tt | met |
+| row lines' coupling into a count-0 read, all weights 0 (own row) | 0.1 count | met at every corner |
+| LU.b and wide-metal spacing in the drawn op-amp, cell and array (own rows) | 0 | met |
 
-The drawn op-amp passes its own sign-off, ``signoff run signoff/opamp.toml`` (kind analog): zero
-DRC errors, an LVS match, and its unity-gain loop at tt, ss_cold and ff_hot on the extracted
-netlist (doc/notes/opamp-layout-margin.rst). The layout is drawn by layout/opamp.py (``make gds``)
-from the kit's PCells; doc/opamp_layout.png shows it.
+Each drawn block has a sign-off of its own, of kind analog: zero DRC errors in the kit's deck, an
+LVS match, extraction, and rows on that block alone. The layouts are drawn by scripts under
+layout/ (``make gds``) from the kit's PCells.
+
+| configuration | block | rows on the extracted block | picture |
+|---|---|---|---|
+| signoff/opamp.toml | op-amp with its switching bias | unity-gain loop at tt, ss_cold and ff_hot (doc/notes/opamp-layout-margin.rst) | doc/opamp_layout.png |
+| signoff/cim_cell.toml | one cell | write and read of two cells at the five corners | doc/cim_cell_layout.png |
+| signoff/cim_array.toml | the array | the step that it gives with an ideal op-amp and its row-line coupling at tt, ss_cold and ff_hot; col's wiring by what it reaches | doc/cim_array_layout.png |
+
+In the array's extraction col carries 56.2 fF of wiring: 13.92 fF to out besides the forty units,
+5.52 fF to the cells' plates besides their units, none to the row lines, and the rest to the
+supplies and vcm (scripts/array_wiring.py). With the kit's typical unit of 10.556 fF these imply
+a step of 29.99 mV at 1.2 V; the array's own bench gives 29.995 mV at tt, and the whole column
+29.96 mV with the op-amp's finite gain (doc/notes/array-layout.rst).
 
 Planted faults are patches under tests/faults/, each applied by signoff to a copy and caught by
 one row:
@@ -74,8 +93,9 @@ one row:
 | fault | kind | caught by |
 |---|---|---|
 | strongarm_pmos_pair_swapped | circuit: the comparator's PMOS pair on the opposite inputs | comparator |
-| cim_cell_unit_length_typo | circuit: the cells' unit capacitor typed 2.9 um long, which moves the model's step | model_step |
+| cim_cell_unit_length_typo | circuit: the cells' unit capacitor drawn 2.9 um long, which moves the model's step | model_step |
 | opamp_layout_well_tie_on_ground | layout: an n-well tie of the drawn op-amp on vss | LVS of signoff/opamp.toml |
+| cim_cell_layout_access_gate_unstrapped | layout: one access gate of the cell left off the word line | LVS of signoff/cim_cell.toml |
 | sequencer_thermometer_extra_row | logic: the sequencer writes one row too many for every count | sequencer_bench |
 
 Each block's shortest bench also ran once at seven crossings of process, supply, temperature and
@@ -95,9 +115,9 @@ On a fresh machine, the main job simulates the whole column at tt and prints its
 
     make column
 
-Each target that simulates the op-amp draws its layout first.
+Each target that simulates the column draws the op-amp, the cell and the array first.
 
-and the tests (pytest, the op-amp's layout, then `signoff run` on every configuration in `signoff/`)
+and the tests (pytest, the layouts, then `signoff run` on every configuration in `signoff/`)
 run with:
 
     make test
@@ -136,13 +156,13 @@ held, and CI's time stays an open item.
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file; chargeamp.spice and olivecolumn.spice are typed out by scripts/netlists.py |
-| tb/ | ngspice benches and the Icarus benches of the sequencer and the model; column, offset, settle, power, offcur, slowrate, drift, the sweep's decks in tb/sweep/ and the model bench's two column halves are typed out by scripts/benches.py; tb/model/ holds the model bench's decks. The three supply-ramp benches share tb/biasstart.sp, whose parameter ramp is 10 us unless a row sets it with `at = {ramp = ...}`, since a `[[bench]]` entry takes no parameters |
+| spice/ | one block a file; cim_array.spice, reset_switch.spice, autozero_switch.spice and olivecolumn.spice are typed out by scripts/netlists.py |
+| tb/ | ngspice benches and the Icarus benches of the sequencer and the model; column, offset, settle, power, offcur, slowrate, drift, coupling, the sweep's decks in tb/sweep/ and the model bench's two column halves are typed out by scripts/benches.py; tb/model/ holds the model bench's decks. The three supply-ramp benches share tb/biasstart.sp, whose parameter ramp is 10 us unless a row sets it with `at = {ramp = ...}`, since a `[[bench]]` entry takes no parameters |
 | rtl/ | sequencer.sv, the synthesisable test sequencer |
 | model/ | the real-number model: olivecolumn.sv and its synthesisable weight latches, olivecolumn_cells.sv |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
-| scripts/ | netlist and bench generators, the column bench's figures (column_post.py), the model bench (model_bench.py), the sequencer's bench and flow scripts, the layout rule check (layout_rules.py) and the datasheet's plots |
-| layout/ | opamp.py, the op-amp's layout drawn from the kit's PCells |
-| signoff/ | the sign-off configurations (the column, kind models, and the drawn op-amp, kind analog), the locked limits and the pending list; signoff/long/ holds the configurations run outside CI |
+| scripts/ | netlist and bench generators, the column bench's figures (column_post.py), the model bench (model_bench.py), the sequencer's bench and flow scripts, the layout rule check (layout_rules.py), col's wiring in the extracted array (array_wiring.py), each bench's time in a sign-off run (ci_time.py) and the datasheet's plots |
+| layout/ | opamp.py, cim_cell.py and cim_array.py, the drawn blocks from the kit's PCells |
+| signoff/ | the sign-off configurations (the column, kind models, and the drawn op-amp, cell and array, kind analog), the locked limits and the pending list; signoff/long/ holds the configurations run outside CI |
 | tests/ | pytest tests of the scripts, and planted faults under tests/faults/ |
-| doc/ | the datasheet and its plots, the design review table, the crossing record, the layout picture and one note for each design failure met |
+| doc/ | the datasheet and its plots, the design review table, the crossing record, the layout pictures and one note for each design failure met |
