@@ -219,11 +219,13 @@ Characteristics
 ---------------
 
 Every figure is from ``signoff run signoff/olivecolumn.toml`` in the CI run named at the end of
-this section. The column benches simulate the drawn op-amp's extracted netlist together with the
-schematics of every other block, with junction areas and estimated wire loads; the model rows
-compare the real-number model with the same transistors. The five corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V,
-85 C). Where a row holds at every corner, the worst corner is given.
+this section, unless the row names the drawn block's own configuration, whose run was part of the
+same CI run. The column benches simulate the extracted netlists of the drawn op-amp and the drawn
+array together with the schematics of every other block, with junction areas and estimated wire
+loads; the model rows compare the real-number model with the same transistors. The five corners
+are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and
+fs_hot (1.08 V, 85 C); the array's own rows run at tt, ss_cold and ff_hot. Where a row holds at
+every corner, the worst corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -234,106 +236,111 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - Where
      - Limit
      - Source
-   * - wrong reads: pattern readback, mixed reads, counts 0 to 16, test-mode bits
+   * - wrong reads: pattern and complement reads, counts 0 to 16, test-mode bits
      - 0
      - every corner
      - 0
-     - extracted op-amp
+     - extracted op-amp and array
    * - output step
-     - 29.98 mV
+     - 29.96 mV
      - tt
      - 28.5 to 31.5 mV
-     - extracted op-amp
+     - extracted op-amp and array
    * - deviation from the best-fit line, counts 0 to 16
-     - 0.037 count
+     - 0.040 count
      - fs_hot
      - 0.3 count
-     - extracted op-amp
+     - extracted op-amp and array
    * - the same, 10 mismatch samples
-     - 0.025 count
+     - 0.023 count
      - tt sample 5
      - 0.3 count
-     - extracted op-amp
+     - extracted op-amp and array
    * - output offset at count 0, mean and three sigma, 30 mismatch samples
-     - -5.4 to 6.3 mV
+     - -3.4 to 8.2 mV
      - tt
      - within 18 mV
-     - extracted op-amp
+     - extracted op-amp and array
    * - distance from the final value 40 ns after en
      - 0.008 count
      - ff_hot
      - 0.25 count
-     - extracted op-amp
+     - extracted op-amp and array
    * - output still holding the count after en rises
-     - 41.3 ns
+     - 41.27 ns
      - ss_cold
      - 40 ns
-     - schematic
+     - schematic phases, extracted loads
    * - bias window, en high
      - 49.26 ns
      - ff_hot
      - 50 ns
-     - schematic
+     - schematic phases, extracted loads
    * - change of the count-0 output after a count-16 read
-     - 0.041 count
+     - 0.049 count
      - ss_cold
      - 0.1 count
-     - extracted op-amp
+     - extracted op-amp and array
    * - vout's excursion during the wake, after a count-16 read
-     - 52.8 mV (missed)
+     - 51.8 mV (missed)
      - tt
      - 50 mV
-     - extracted op-amp
+     - extracted op-amp and array
    * - wake, en to the op-amp's supply within 10%
-     - 3.47 ns
-     - sf_cold
+     - 4.02 ns
+     - ss_cold
      - 5 ns
-     - extracted op-amp
+     - extracted op-amp and array
    * - count-0 shift after a count-16 read and a 950 ns off phase (1 MHz)
-     - 0.47 count (missed)
+     - 0.42 count (missed)
      - ff_hot
      - 0.1 count
-     - extracted op-amp
+     - extracted op-amp and array
    * - wake excursion after the 950 ns off phase
-     - 206 mV (missed)
+     - 202 mV (missed)
      - ff_hot
      - 50 mV
-     - extracted op-amp
+     - extracted op-amp and array
+   * - row lines' coupling into a count-0 read, every row input toggled, all weights 0
+     - 0.0015 count
+     - fs_hot
+     - 0.1 count
+     - extracted op-amp and array
    * - loop phase margin, amplify, first and last 0 dB crossing
-     - 77.7 deg
+     - 77.8 deg
      - fs_hot
      - 55 deg
-     - extracted op-amp
+     - extracted op-amp and array
    * - loop gain margin, amplify
-     - 10.7 dB
+     - 10.6 dB
      - ff_hot
      - 6 dB
-     - extracted op-amp
+     - extracted op-amp and array
    * - loop phase margin, unity-gain auto-zero
-     - 64.8 deg
+     - 63.8 deg
      - fs_hot
      - 45 deg
-     - extracted op-amp
+     - extracted op-amp and array
    * - loop gain margin, unity-gain auto-zero
-     - 8.1 dB
+     - 7.8 dB
      - ff_hot
      - 6 dB
-     - extracted op-amp
+     - extracted op-amp and array
    * - average supply current at 10 MHz
      - 317 uA
      - tt
      - 400 uA
-     - extracted op-amp
+     - extracted op-amp and array
    * - supply current against the same column with the bias held on
      - 0.543
      - tt
      - 0.6
-     - extracted op-amp
+     - extracted op-amp and array
    * - op-amp current between windows (stretch row)
-     - 4.23 uA (missed)
+     - 4.17 uA (missed)
      - ff_hot
      - 2 uA
-     - extracted op-amp
+     - extracted op-amp and array
    * - bias start-up on a 10 us supply ramp
      - 8.20 us
      - fs_hot
@@ -353,32 +360,32 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - 0
      - every corner
      - 0
-     - schematic
+     - schematic phases, extracted loads
    * - smallest gap between dependent phase edges
      - 0.66 ns
      - ff_hot
      - 0.5 ns
-     - schematic
+     - schematic phases, extracted loads
    * - largest skew of a switch pair (rst, az, en) with the real loads
      - 0.089 ns
      - fs_hot
      - 0.2 ns
-     - schematic
+     - schematic phases, extracted loads
    * - auto-zero interval
-     - 6.44 to 10.36 ns
+     - 6.45 to 10.36 ns
      - ff_hot, ss_cold
      - 6 to 11 ns
-     - schematic
+     - schematic phases, extracted loads
    * - time left to the comparator before vout moves
      - 4.45 ns
      - ff_hot
      - 4 ns
-     - schematic
-   * - cell write and read with 10 ns word-line pulses
+     - schematic phases, extracted loads
+   * - cell write and read with 10 ns word-line pulses (signoff/cim_cell.toml)
      - 0 wrong bits
      - every corner
      - 0
-     - schematic
+     - extracted cell
    * - comparator wrong decisions at 5 mV, 0.35 to 0.8 vdd
      - 0
      - every corner
@@ -390,15 +397,15 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - 4 ns
      - schematic
    * - column level error against the count-0 test ladder
-     - 0.050 count
-     - fs_hot
+     - 0.060 count
+     - ss_cold
      - 0.14 count
-     - extracted op-amp
+     - extracted op-amp and array
    * - the same, 10 mismatch samples
-     - 0.032 count
-     - tt sample 5
+     - 0.042 count
+     - tt sample 4
      - 0.14 count
-     - extracted op-amp
+     - extracted op-amp and array
    * - comparator offset change from 0.75 vdd to 0.35, 0.45, 0.55 and 0.65 vdd, mean and three
        sigma, 30 mismatch samples
      - -7.6 to 8.4, -6.2 to 6.5, -3.6 to 3.4, -2.1 to 2.0 mV
@@ -409,7 +416,7 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - 0.020 count
      - tt
      - 0.2 count
-     - model and extracted op-amp
+     - model and extracted op-amp and array
    * - the model's step per count
      - 29.98 mV
      - tt
@@ -420,7 +427,7 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - 0
      - tt
      - 0
-     - RTL in d_cosim and extracted op-amp
+     - RTL in d_cosim and extracted op-amp and array
    * - sequencer bench around the model, failures; outputs unknown after reset
      - 0; 0
      - Icarus
@@ -431,17 +438,34 @@ ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_h
      - slow and fast
      - 0, 0 ns, 0 ns
      - routed netlist
-   * - LU.b and wide-metal spacing violations in the drawn op-amp
+   * - the array's step with an ideal op-amp, at 1.2 V (signoff/cim_array.toml)
+     - 29.96 to 29.995 mV
+     - ff_hot, tt
+     - 28.5 to 31.5 mV
+     - extracted array
+   * - charge of all sixteen row lines on col with every cell at 0, in counts (signoff/cim_array.toml)
+     - 0.00002 count
+     - ff_hot
+     - 0.1 count
+     - extracted array
+   * - extracted capacitance from col to all word and row lines (signoff/cim_array.toml)
+     - 0 fF
+     - layout
+     - 1 fF
+     - extracted array
+   * - LU.b and wide-metal spacing violations in the drawn op-amp, cell and array
      - 0 and 0
      - layout
      - 0
      - layout
 
-The drawn op-amp also passes its own sign-off, ``signoff run signoff/opamp.toml``: zero DRC
-errors, an LVS match, and its unity-gain loop on the extracted netlist at tt, ss_cold and ff_hot.
+The drawn op-amp, cell and array also pass their own sign-off, ``signoff run signoff/opamp.toml``,
+``signoff/cim_cell.toml`` and ``signoff/cim_array.toml``: zero DRC errors, an LVS match, and their
+rows on the extracted block (the op-amp's unity-gain loop at tt, ss_cold and ff_hot, the cell's
+write and read at the five corners, the array's step and coupling at tt, ss_cold and ff_hot).
 
-CI run: ``.ci/run`` at commit 8037f0c on a clean clone with an empty HOME, on an 8-core machine
-(26 min 4 s, 197 CPU minutes).
+CI run: ``.ci/run`` at commit 37584c4 on a clean clone with an empty HOME, on an 8-core machine
+(20 min 41 s, 155 CPU minutes).
 
 Model
 -----
@@ -468,44 +492,45 @@ corner that it is given, through the kit's models and the same netlists as the c
      - ss_cold
      - ff_hot
    * - CuOverCf
-     - the unit of cim_cell over the forty feedback units, read from the netlist
+     - the cells' units over the forty feedback units, read from the extracted array
      - 1/40
      - 1/40
      - 1/40
    * - LoopGain
      - charge amplifier loop, ac through a Tian probe, at 2 kHz
-     - 65.5 dB
-     - 67.9 dB
-     - 56.6 dB
+     - 65.4 dB
+     - 67.8 dB
+     - 56.4 dB
    * - OffsetV
-     - charge amplifier with its phases, biasgen and sixteen units, count-0 level less vcm
-     - 0.71 mV
-     - -1.03 mV
-     - 1.90 mV
+     - op-amp and extracted array with the phases, biasgen and the row and word gates, count-0
+       level less vcm
+     - 2.78 mV
+     - 0.38 mV
+     - 4.50 mV
    * - TauNs
      - the same run, count 16, from the 10% and 1% points of the step
-     - 2.21 ns
-     - 0.42 ns
-     - 1.93 ns
+     - 2.82 ns
+     - 1.92 ns
+     - 2.17 ns
    * - PlatesUpNs
      - the same run, clk rising to the start of the equivalent exponential
-     - 21.4 ns
-     - 28.7 ns
-     - 16.9 ns
+     - 21.9 ns
+     - 33.9 ns
+     - 18.7 ns
    * - EnableNs, EnableOffNs, HoldNs
      - the same run: clk rising to en rising, clk falling to en falling and to xen falling
-     - 12.3, 11.3, 6.1 ns
-     - 16.7, 15.4, 8.2 ns
-     - 9.6, 8.9, 4.8 ns
+     - 12.4, 11.4, 6.1 ns
+     - 16.8, 15.3, 8.2 ns
+     - 9.7, 8.9, 4.8 ns
    * - ComparatorOffsetV, HysteresisV
      - StrongARM at 0.75 vdd, inp ramped up and down by 0.1 mV a decision
      - 0, below 0.1 mV
      - 0, below 0.1 mV
      - 0, below 0.1 mV
 
-At ss_cold the count-16 step slews almost to its end, so its 10% and 1% points lie close together
-and the equivalent exponential is short and starts late; the model still meets the transistors
-there. The blocks are simulated without mismatch, so the comparator's offset is zero within the ramp's
+At ss_cold the count-16 step slews for most of its way, so the equivalent exponential starts late,
+33.9 ns after clk rises; the model still meets the transistors there. The parameters are from the
+``make model`` and ``make model-corners`` runs below. The blocks are simulated without mismatch, so the comparator's offset is zero within the ramp's
 step. The bench then runs the model in Icarus and the transistor column in ngspice, both driven by
 the sequencer's RTL, and compares the seventeen levels. The transistor column reads counts 0 to 8
 and 9 to 16 in two runs side by side, each started by the sequencer at its first count.
@@ -549,31 +574,30 @@ The model against the transistors at the other corners (``make model-corners``):
      - 0.020 count
      - 0
      - 29.98 mV
-     - 2.21 ns
+     - 2.82 ns
    * - ss_cold
-     - 0.062 count
+     - 0.071 count
      - 0
      - 26.99 mV
-     - 0.42 ns
+     - 1.92 ns
    * - ff_hot
-     - 0.040 count
+     - 0.037 count
      - 0
      - 32.95 mV
-     - 1.93 ns
+     - 2.17 ns
    * - sf_cold
-     - 0.009 count
+     - 0.007 count
      - 0
      - 26.99 mV
-     - 0.25 ns
+     - 0.27 ns
    * - fs_hot
      - 0.056 count
      - 0
      - 26.94 mV
-     - 2.66 ns
+     - 2.93 ns
 
-The row at tt is from ``make model`` at commit 26a3d64, the other corners from one run of ``make
-model-corners`` at commit 6fc2d07; the circuits and benches that the model bench runs are the same
-at both.
+The row at tt is from ``make model``, the other corners from one run of ``make model-corners``,
+both on the circuits and benches of commit 37584c4, with the extracted op-amp and array.
 Each corner's own supply sets the step (1.08 V at ss_cold, sf_cold and fs_hot, 1.32 V at ff_hot).
 
 Noise
@@ -581,9 +605,9 @@ Noise
 
 ngspice's devices are silent in a transient run, and it has no periodic noise analysis, so the
 noise of the clocked circuit is an estimate. A .noise run of the charge amplifier in its amplify
-phase at tt, with its sixteen cells, the column wire and the 0.5 pF load (``signoff sim
-signoff/long/datasheet.toml noise --corner tt``), gives 610 uV rms at vout from 1 kHz to 10 GHz
-(601 uV from 1 MHz), 0.02 count. The auto-zero switch's sampled kT/C on the column, about 80 uV
+phase at tt, with the extracted array and the 0.5 pF load (``signoff sim
+signoff/long/datasheet.toml noise --corner tt``, on the circuits of commit 37584c4), gives 602 uV rms
+at vout from 1 kHz to 10 GHz (593 uV from 1 MHz), 0.02 count. The auto-zero switch's sampled kT/C on the column, about 80 uV
 on 0.65 pF and 1.5 times that at vout, adds little. Whether the kit's rppd contributes noise in
 .noise was not checked on its own.
 
@@ -591,8 +615,8 @@ Curves
 ------
 
 The plots are made by ``make datasheet`` (scripts/datasheet_plots.py) from the model bench's run
-and the loop and power benches at tt, all with the extracted op-amp, at commit 26a3d64; the
-settling plot was drawn again from the same run after its window was cut at the plates' drop.
+and the loop and power benches at tt, all with the extracted op-amp and array, on the circuits and
+benches of commit 37584c4.
 
 .. image:: datasheet/transfer.png
 
@@ -603,8 +627,8 @@ levels, and its deviation from the best-fit line.
 
 vout less its value 1 ns before clk falls, after en rises, for counts 16, 12 and 9 of the same
 bench, until the plates drop; the band is 0.25 count and the solid line marks 40 ns. The bench runs
-in test mode, so the comparator's clock rises when clk falls, 37.8 ns after en, and its kickback
-moves vout by up to 0.41 count; 40 ns after en vout is still 0.09 to 0.34 count from its level
+in test mode, so the comparator's clock rises when clk falls, 37.6 ns after en, and its kickback
+moves vout by up to 0.39 count; 40 ns after en vout is still 0.10 to 0.34 count from its level
 (counts 16 to 9). The decision is taken before the kick. In a read with tm low the comparator is
 not clocked, and the settling figure above is from such reads.
 

@@ -333,10 +333,22 @@ from the column benches once they ran on it.
    * - A2
      - Every bench with the op-amp on its own supply (settle, offcur), tt. Once the op-amp
        became a direct instance of the column, both stopped at 77 ns on a time step too small at
-       clk, within the first write window, with the 1 TOhm node shunt.
-     - Fixed with the 100 GOhm shunt that the column bench already used
-       (doc/notes/convergence.rst).
-     - settle and offcur benches at every corner
+       clk, within the first write window, with the 1 TOhm node shunt. With the drawn array the
+       offset bench's sample 9 stopped the same way, the settle bench's operating point at
+       ss_cold fell back to ngspice's transient start, and the phases bench's failed at
+       ss_fastpass_low.
+     - Fixed with node shunts of 100 GOhm (column, offcur) and 500 GOhm (settle, offset,
+       phases), each a value at which every corner, sample and crossing converges; the offset of
+       sample 9 moves by a few tenths of a millivolt between them (doc/notes/convergence.rst).
+     - settle and offcur benches at every corner, offset bench's 30 samples, make crossings
+   * - W7
+     - CI on a clean clone took 197 to 238 CPU minutes with the same decks, over the 170 that
+       leave a fifth of spread under the 200 that a 2-core machine has within CI's two hours.
+     - Met for the whole run. The column bench reads its pattern in two reads (20 cycles
+       instead of 37), and the clean run at commit 37584c4 with the extracted array took 155 CPU
+       minutes and 20 min 41 s. Its benches add up to 156 minutes, over the plan's 140 a piece of
+       work, which stays listed (ci_bench_table).
+     - README, CI time; doc/notes/ci-time.rst
 
 Review of the test sequencer
 ----------------------------

@@ -51,7 +51,7 @@ def transfer(run: Path, out: Path) -> None:
     inl = (levels - intercept - slope * counts) / -slope
 
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
-    left.plot(counts, levels, "o", label="transistors, extracted op-amp")
+    left.plot(counts, levels, "o", label="transistors, extracted op-amp and array")
     left.plot(counts, model, "-", label="model")
     left.set_xlabel("count")
     left.set_ylabel("vout (V)")

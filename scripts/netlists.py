@@ -7,21 +7,29 @@ FEEDBACK_UNITS = 40
 CELLS = 16
 
 
-# fixed-size switch leaves, so that no drawn cell stands for two sizes
+# fixed-size switch leaves, so that no drawn cell stands for two sizes: n and p widths with their reasons
 SWITCHES = {
-    "reset_switch": ("0.5u", "2u", "col to vcm, conducting only near vcm; the pmos carries it"),
-    "autozero_switch": ("1u", "4u", "col to out in unity gain; twice the reset switch for the op-amp's load"),
+    "reset_switch": (
+        "col to vcm, conducting only near vcm",
+        ("0.5u", "small, near vcm the nmos is barely on"),
+        ("2u", "carries the reset near vcm, 1.2 to 3 kOhm"),
+    ),
+    "autozero_switch": (
+        "col to out in unity gain, conducting only near vcm",
+        ("1u", "twice the reset switch's, in step with its pmos"),
+        ("4u", "half the reset switch's resistance, since the op-amp's unity-gain loop runs through it"),
+    ),
 }
 
 
 def switch(name: str) -> str:
-    wn, wp, reason = SWITCHES[name]
+    use, (wn, why_n), (wp, why_p) = SWITCHES[name]
     return "\n".join([
         NOTE,
-        f"* {reason}",
+        f"* {use}",
         f".subckt {name} a b on onb vdd vss",
-        f"xn a on  b vss sg13_lv_nmos w={wn} l=0.13u",
-        f"xp a onb b vdd sg13_lv_pmos w={wp} l=0.13u",
+        f"xn a on  b vss sg13_lv_nmos w={wn} l=0.13u $ {why_n}",
+        f"xp a onb b vdd sg13_lv_pmos w={wp} l=0.13u $ {why_p}",
         f".ends {name}",
         "",
     ])

@@ -45,3 +45,21 @@ bench and took 31 min 6 s and 237.8 CPU minutes, with nothing else running on th
 CPU time of identical work varies by about a fifth between runs on this machine, so 197 CPU
 minutes leaves no margin: the column bench, 15 runs of about 9 minutes, is where a further cut
 would have to come from, by reading fewer cycles without judging less.
+
+Two reads for the written pattern
+---------------------------------
+
+With the array drawn and extracted, the column bench would have taken more than its 135 minutes,
+and the last runs were already over 200 CPU minutes. The column bench now reads its written
+pattern in two reads, the pattern and its complement as row inputs, instead of sixteen one-hot
+readbacks and three mixed reads: with x equal to the pattern the count is the number of ones that
+the cells kept, so a lost one lowers it, and with x equal to the complement the count is 0 unless
+a cell turned to 1. Every stored bit thus shows in a count, and the two reads are the bench's mixed
+reads. The bench went from 37 cycles to 20, and at tt, with the array's schematic, one run took
+277 CPU seconds against 493 for the 37-cycle deck, with errors 0, step 29.98 mV and INL
+0.010 count in both. Runs that read nothing after their last sample (column, offset, settle and
+coupling) end 5 ns after it.
+
+The clean CI run at commit 37584c4, with the extracted array, took 20 min 41 s and 155 CPU
+minutes; the README has each bench's share. Its benches add up to 156 minutes of run-folder time,
+more than the 140 that the plan gives each piece of work, which stays listed (ci_bench_table).
