@@ -5,7 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cim_cell  # noqa: E402
-from drawing import Builder, picture, snap  # noqa: E402
+from drawing import Builder, save, snap  # noqa: E402
 
 WIDTH = cim_cell.CELL_WIDTH
 HEIGHT = cim_cell.CELL_HEIGHT
@@ -385,10 +385,7 @@ def main():
     build_col(builder, strips)
     build_rails(builder, right)
 
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    builder.layout.write(out)
-    os.makedirs("doc", exist_ok=True)
-    picture(out, os.path.join("doc", "cim_array_layout.png"), 400, 640)
+    save(builder.layout, out, "cim_array_layout.png", 400, 640)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
-import os
 import sys
 
 import klayout.db as db
 
-from drawing import Builder, picture
+from drawing import Builder, save
 
 # abutment pitch of the column, um
 # repeat the cell by translation only: mirrored about x, the nBuLay of two well ties would stand
@@ -182,10 +181,7 @@ def main():
     layout.dbu = 0.001
     draw(layout)
 
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
-    os.makedirs("doc", exist_ok=True)
-    picture(out, os.path.join("doc", "cim_cell_layout.png"), 480, 420)
+    save(layout, out, "cim_cell_layout.png", 480, 420)
 
 
 if __name__ == "__main__":

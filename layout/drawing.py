@@ -94,11 +94,15 @@ class Builder:
         return sorted(boxes, key=lambda box: (box.left, box.bottom))
 
 
-def picture(layout_path, image_path, width, height):
+def save(layout, path, image, width, height):
+    """Write the GDS, and its picture under doc/."""
     import klayout.lay as lay
 
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
     view = lay.LayoutView()
-    view.load_layout(layout_path, True)
+    view.load_layout(path, True)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(image_path, width, height)
+    os.makedirs("doc", exist_ok=True)
+    view.save_image(os.path.join("doc", image), width, height)

@@ -1,9 +1,8 @@
-import os
 import sys
 
 import klayout.db as db
 
-from drawing import Builder, picture, snap
+from drawing import Builder, save, snap
 
 # rows: name, bottom of the active area, strap side, stub slot parity, device groups
 # device groups, one pcell each: name, kind, l, finger width, strip nets, gate nets, strap sides
@@ -382,10 +381,7 @@ def main():
     reach = build_tracks(builder, heights, ends)
     build_labels(builder, heights, reach)
 
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    builder.layout.write(out)
-    os.makedirs("doc", exist_ok=True)
-    picture(out, os.path.join("doc", "opamp_layout.png"), 640, 400)
+    save(builder.layout, out, "opamp_layout.png", 640, 400)
 
 
 if __name__ == "__main__":
