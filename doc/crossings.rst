@@ -68,11 +68,11 @@ The benches phases, loop and settle simulate the op-amp and the array as extract
 ``build/gds/opamp.gds`` and ``build/gds/cim_array.gds``, with their wiring capacitance, and every
 other block from its schematic, with junction areas and estimated wire loads. The benches cell and
 cim_array simulate the extracted cell and array alone, and strongarm, biasstart and biasstart_1us
-simulate schematics only. All figures come from one run of ``make crossings`` on the drawn array,
-and each is the named bench at the named crossing. The phases bench at ss_fastpass_low first failed
-its operating point there; it ran again with the 500 GOhm node shunt that the deck now uses
-(doc/notes/convergence.rst), and its figures are from that run. A figure that misses its row is
-marked missed.
+simulate schematics only. All figures come from one run of ``make crossings`` on the circuits of
+commit 39e8251, and each is the named bench at the named crossing. The phases bench at
+ss_fastpass_low first failed its operating point there; it ran again with the 500 GOhm node shunt
+that the deck now uses (doc/notes/convergence.rst), and its figures are from that run. A figure
+that misses its row is marked missed.
 
 Cell and comparator (benches cell and strongarm):
 

@@ -679,7 +679,7 @@ row, so the extraction finds no capacitance from any row line to col.
    :header-rows: 1
    :widths: 60 20 20
 
-   * - col's extracted wiring (scripts/array_wiring.py)
+   * - col's extracted wiring (scripts/array_wiring.py), CI run at commit 37584c4
      - Figure
      - Source
    * - to out, besides the forty units
@@ -706,7 +706,7 @@ row, so the extraction finds no capacitance from any row line to col.
    * - step of the whole column, tt (step row)
      - 29.96 mV
      - extracted array and op-amp
-   * - the same with the array's schematic and estimated col wire
+   * - the same with the array's schematic and estimated col wire (column bench at tt, outside CI)
      - 29.98 mV
      - schematic array, extracted op-amp
 

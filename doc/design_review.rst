@@ -324,11 +324,11 @@ from the column benches once they ran on it.
    * - A1
      - tt, extracted array, first drawing. col reached out through 15.67 fF of wiring against
        forty cells' 13.0 fF to their plates, so the step came out 0.6% low (29.79 mV in the
-       column bench) and took 0.108 count of the 0.14-count test window at count 16.
+       column bench at tt, run by hand outside CI) and took 0.108 count of the 0.14-count test window at count 16.
      - Fixed. Cf is drawn as three stand-alone columns whose col straps see their plates as a
        cell's strap sees its own, out's via in the auto-zero switch jogs away from col, and a
        TopMetal2 strap over the cells balances the switch's remaining 0.8 fF. The array's own
-       step is 29.995 mV at tt.
+       step is 29.995 mV at tt and the column's 29.96 mV (CI run at commit 37584c4).
      - array_step; step and test_level rows on the column
    * - A2
      - Every bench with the op-amp on its own supply (settle, offcur), tt. Once the op-amp

@@ -58,6 +58,7 @@ raz rst_drive az 1k
 razb rstb_drive azb 1k
 
 * out held at vcm as the op-amp would hold it, stepped down at 45 ns
+* the op-amp's input capacitance on col would scale both col responses alike, so their ratio needs no op-amp
 .param out_step = -0.3
 vout_source out_drive 0 pwl(0 {0.75*vdd} 45n {0.75*vdd} 45.25n {0.75*vdd+out_step} 75n {0.75*vdd+out_step} 75.25n {0.75*vdd})
 rout out_drive out 1k

@@ -5,7 +5,10 @@ layout/cim_array.py places the sixteen cells by translation with a dummy unit ab
 Cf as three columns of 16, 16 and 8 units at the cells' pitch inside a ring of dummy units, and
 the reset and auto-zero switches at the edge that faces the op-amp. Each Cf column has one col
 strap on TopMetal1 drawn like the cells' strap, and col's bus runs on TopMetal2 through the lower
-dummy row to the switches. The faults below were met on the way, in this order.
+dummy row to the switches. The faults below were met on the way, in this order. Their figures
+come from ``signoff extract signoff/cim_array.toml cim_array``, the array's own bench and the
+column bench at tt, run by hand on each drawing outside CI; the last drawing's figures are also
+those of the CI run at commit 37584c4.
 
 Out not joined
 --------------

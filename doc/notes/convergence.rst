@@ -45,19 +45,19 @@ changed alone. The column bench now uses a 100 GOhm shunt; on a floating node it
 passes about 10 pA, which moves 100 fF by 0.1 mV per microsecond.
 
 When the column began to place the op-amp and the array directly, in place of a charge-amplifier
-parent, the settle and offcur benches, which put the op-amp on a supply of its own, stopped at
-77 ns on a time step too small at clk, inside the first write window, with the 1 TOhm shunt. With the column bench's 100 GOhm
-shunt both run through, but in a whole sign-off run the settle bench's operating point at ss_cold
-then failed every homotopy and fell back to ngspice's transient start, and with the drawn array the
-offset bench's mismatch sample 9 at tt stopped on a time step too small at vcm 216 ns in, at 100 GOhm
-as at 1 TOhm. The operating point at ss_cold converges at 300 GOhm, 500 GOhm and 1 TOhm but not
-at 100 or 200 GOhm, and sample 9 runs through at 500 GOhm. The settle and offset benches therefore
-use 500 GOhm, the column and offcur benches keep 100 GOhm, and the rest 1 TOhm. At the crossing
-ss_fastpass_low the phases bench, which now drives the extracted array, failed its operating point
-at 1 TOhm and converges at 100 to 500 GOhm; it uses 500 GOhm too, and its figures at the five
-corners moved by less than 0.005 ns.
+parent, the settle and offcur benches, which put the op-amp on a supply of its own, stopped at 77
+ns on a time step too small at clk, inside the first write window, with the 1 TOhm shunt. With the
+column bench's 100 GOhm shunt both run through, but in a whole sign-off run the settle bench's
+operating point at ss_cold then failed every homotopy and fell back to ngspice's transient start,
+and with the drawn array the offset bench's mismatch sample 9 at tt stopped on a time step too
+small at vcm 216 ns in, at 100 GOhm as at 1 TOhm. The operating point at ss_cold converges at 300
+GOhm, 500 GOhm and 1 TOhm but not at 100 or 200 GOhm, and sample 9 runs through at 500 GOhm. The
+settle and offset benches therefore use 500 GOhm, the column and offcur benches keep 100 GOhm, and
+the rest 1 TOhm. At the crossing ss_fastpass_low the phases bench, which now drives the extracted
+array, failed its operating point at 1 TOhm and converges at 100 to 500 GOhm; it uses 500 GOhm too,
+and its figures at the five corners moved by less than 0.005 ns.
 
-The shunt is not free: on sample 9 the offset read 0.50 mV at 500 GOhm, 0.52 mV at 100 GOhm with
-gmin at 1e-11, and 0.78 mV at 10 GOhm, where the shunt's current begins to move the floating col
-node while the op-amp is off. Shunts of 100 GOhm and more stay within a few tenths of a millivolt
-of each other, against an 18 mV row.
+The shunt is not free: on sample 9, its deck rerun by hand with each shunt, the offset read 0.50 mV
+at 500 GOhm, 0.52 mV at 100 GOhm with gmin at 1e-11, and 0.78 mV at 10 GOhm, where the shunt's
+current begins to move the floating col node while the op-amp is off. Shunts of 100 GOhm and more
+stay within a few tenths of a millivolt of each other, against an 18 mV row.
