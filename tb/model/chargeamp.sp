@@ -26,7 +26,8 @@ xamp vcm col vout en enb iref vdd 0 opamp
 
 * the array, every cell written to 1 in the first write window, rows selected together
 xarray word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 bl blb xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 xb8 xb9 xb10 xb11 xb12 xb13 xb14 xb15 col vout vcm rst rstb az azb vdd 0 cim_array
-vdata data 0 {vdd}
+vdata data_source 0 {vdd}
+rdata data_source data 1k
 xbl_driver bl data vdd 0 sg13g2_buf_2
 xblb_driver blb data vdd 0 sg13g2_inv_2
 vword_source word_source 0 pwl(0 0 62n 0 62.3n {vdd} 82n {vdd} 82.3n 0)
@@ -64,7 +65,9 @@ xword14 word14 word_input wen vdd 0 sg13g2_and2_1
 xrow15 xb15 select xen vdd 0 sg13g2_nand2_1
 xword15 word15 word_input wen vdd 0 sg13g2_and2_1
 
-* loads: comparator, vout wire and the next stage's 0.5 pF
+* loads: the column's estimated xen and wen wires, comparator, vout wire and the next stage's 0.5 pF
+xxen_wire xen 0 cparasitic c=25f
+xwen_wire wen 0 cparasitic c=25f
 xcomparator vout vcm cclk above vdd 0 strongarm
 xvout_wire vout 0 cparasitic c=30f
 xload vout 0 cap_cmim w=18u l=18u
