@@ -464,8 +464,8 @@ The drawn op-amp, cell and array also pass their own sign-off, ``signoff run sig
 rows on the extracted block (the op-amp's unity-gain loop at tt, ss_cold and ff_hot, the cell's
 write and read at the five corners, the array's step and coupling at tt, ss_cold and ff_hot).
 
-CI run: ``.ci/run`` at commit 37584c4 on a clean clone with an empty HOME, on an 8-core machine
-(20 min 41 s, 155 CPU minutes).
+CI run: ``.ci/run`` at commit 7a576f4 on a clean clone with an empty HOME, on an 8-core machine
+(19 min 12 s, 146.6 CPU minutes).
 
 Model
 -----
@@ -679,7 +679,7 @@ row, so the extraction finds no capacitance from any row line to col.
    :header-rows: 1
    :widths: 60 20 20
 
-   * - col's extracted wiring (scripts/array_wiring.py), CI run at commit 37584c4
+   * - col's extracted wiring (scripts/array_wiring.py), CI run at commit 7a576f4
      - Figure
      - Source
    * - to out, besides the forty units

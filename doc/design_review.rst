@@ -328,7 +328,7 @@ from the column benches once they ran on it.
      - Fixed. Cf is drawn as three stand-alone columns whose col straps see their plates as a
        cell's strap sees its own, out's via in the auto-zero switch jogs away from col, and a
        TopMetal2 strap over the cells balances the switch's remaining 0.8 fF. The array's own
-       step is 29.995 mV at tt and the column's 29.96 mV (CI run at commit 37584c4).
+       step is 29.995 mV at tt and the column's 29.96 mV (CI run at commit 7a576f4).
      - array_step; step and test_level rows on the column
    * - A2
      - Every bench with the op-amp on its own supply (settle, offcur), tt. Once the op-amp
@@ -345,9 +345,10 @@ from the column benches once they ran on it.
      - CI on a clean clone took 197 to 238 CPU minutes with the same decks, over the 170 that
        leave a fifth of spread under the 200 that a 2-core machine has within CI's two hours.
      - Met for the whole run. The column bench reads its pattern in two reads (20 cycles
-       instead of 37), and the clean run at commit 37584c4 with the extracted array took 155 CPU
-       minutes and 20 min 41 s. Its benches add up to 156 minutes, over the plan's 140 a piece of
-       work, which stays listed (ci_bench_table).
+       instead of 37), and three clean runs with the extracted array took 139.5 to 155.0 CPU
+       minutes and 18 to 21 minutes (the last, at commit 7a576f4, 146.6 CPU minutes). Their
+       benches add up to 139.9 to 156.1 minutes, about the plan's 140 a piece of work, which
+       stays listed (ci_bench_table).
      - README, CI time; doc/notes/ci-time.rst
 
 Review of the test sequencer

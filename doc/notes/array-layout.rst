@@ -8,7 +8,7 @@ strap on TopMetal1 drawn like the cells' strap, and col's bus runs on TopMetal2 
 dummy row to the switches. The faults below were met on the way, in this order. Their figures
 come from ``signoff extract signoff/cim_array.toml cim_array``, the array's own bench and the
 column bench at tt, run by hand on each drawing outside CI; the last drawing's figures are also
-those of the CI run at commit 37584c4.
+those of the CI run at commit 7a576f4.
 
 Out not joined
 --------------

@@ -60,6 +60,9 @@ reads. The bench went from 37 cycles to 20, and at tt, with the array's schemati
 0.010 count in both. Runs that read nothing after their last sample (column, offset, settle and
 coupling) end 5 ns after it.
 
-The clean CI run at commit 37584c4, with the extracted array, took 20 min 41 s and 155 CPU
-minutes; the README has each bench's share. Its benches add up to 156 minutes of run-folder time,
-more than the 140 that the plan gives each piece of work, which stays listed (ci_bench_table).
+Three clean CI runs with the extracted array took 20 min 41 s and 155.0 CPU minutes (commit
+37584c4), 18 min 23 s and 139.5 (commit 9219018) and 19 min 12 s and 146.6 (commit 7a576f4, the
+last, which differs from the one before only in the model bench's block run); the README has each
+bench's share in the last. Their benches added up to 156.1, 139.9 and 146.9 minutes of run-folder
+time, against the 140 that the plan gives each piece of work, which stays listed
+(ci_bench_table).

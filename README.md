@@ -43,7 +43,7 @@ the real-number model, the noise estimate and the main curves.
 
 ## Results
 
-In the last CI run, at commit 37584c4, every row of `signoff run signoff/olivecolumn.toml` is met except those
+In the last CI run, at commit 7a576f4, every row of `signoff run signoff/olivecolumn.toml` is met except those
 listed in `signoff/pending` with their reasons; the figures, corners and sources are in the
 datasheet's characteristics table. The column benches simulate the extracted netlists of the
 drawn op-amp and the drawn array, with the schematics of every other block.
@@ -81,7 +81,7 @@ layout/ (``make gds``) from the kit's PCells.
 | signoff/cim_cell.toml | one cell | write and read of two cells at the five corners | doc/cim_cell_layout.png |
 | signoff/cim_array.toml | the array | the step that it gives with an ideal op-amp and its row-line coupling at tt, ss_cold and ff_hot; col's wiring by what it reaches | doc/cim_array_layout.png |
 
-In the array's extraction (CI run at commit 37584c4, scripts/array_wiring.py) col carries 56.2 fF
+In the array's extraction (CI run at commit 7a576f4, scripts/array_wiring.py) col carries 56.2 fF
 of wiring: 13.92 fF to out besides the forty units, 5.52 fF to the cells' plates besides their
 units, none to the row lines, and the rest to the supplies and vcm. With the kit's typical unit of 10.556 fF these imply
 a step of 29.99 mV at 1.2 V; the array's own bench gives 29.995 mV at tt, and the whole column
@@ -138,42 +138,43 @@ run with:
 | `python3 scripts/drift_table.py` | the held lines' drift over a 1.1 us off phase at tt and ff_hot (doc/notes/held-lines.rst) |
 | `make generate` | types out the parent netlists and the generated benches again |
 
-In the CI run at commit 37584c4, on a clean clone with an empty HOME on an 8-core machine,
-`.ci/run` took 20 min 41 s and 155 CPU minutes (user and system time of the whole run under
+In the last CI run, at commit 7a576f4, on a clean clone with an empty HOME on an 8-core machine,
+`.ci/run` took 19 min 12 s and 146.6 CPU minutes (user and system time of the whole run under
 `/usr/bin/time`), within the 30 minutes that CI aims at and the 170 CPU minutes that leave a fifth
-of spread under the 200 that a 2-core machine can give within CI's two hours. The same decks have
-varied by a fifth in CPU time from run to run here. Each bench's share, as the summed times of its
-run folders in that run (`python3 scripts/ci_time.py build/signoff`, which gives about the CPU time
-of each run, since each ngspice run is one thread; the model bench runs two or three at once, so its
-CPU time is higher than its folders' time):
+of spread under the 200 that a 2-core machine can give within CI's two hours. The two runs before
+it, with the same benches but for the model bench's block run, took 155.0 and 139.5 CPU minutes.
+Each bench's share in the last run, as the summed times of its run folders (`python3
+scripts/ci_time.py build/signoff`, which gives about the CPU time of each run, since each ngspice
+run is one thread; the model bench runs two or three at once, so its CPU time is higher than its
+folders' time):
 
 | configuration and bench | runs | minutes |
 |---|---|---|
-| olivecolumn column | 15 | 78.6 |
-| olivecolumn offset | 30 | 21.2 |
-| olivecolumn slowrate | 5 | 9.1 |
-| olivecolumn settle | 5 | 8.2 |
-| olivecolumn model | 1 | 7.3 |
-| olivecolumn phases | 5 | 6.4 |
-| olivecolumn power | 1 | 6.0 |
-| olivecolumn coupling | 5 | 5.4 |
-| olivecolumn strongarm_offset | 30 | 4.1 |
-| olivecolumn seqflow | 1 | 2.8 |
-| olivecolumn biasstart and biasstart_1us | 10 | 2.8 |
-| olivecolumn offcur | 1 | 1.2 |
+| olivecolumn column | 15 | 76.2 |
+| olivecolumn offset | 30 | 20.2 |
+| olivecolumn slowrate | 5 | 7.3 |
+| olivecolumn settle | 5 | 7.2 |
+| olivecolumn phases | 5 | 6.6 |
+| olivecolumn model | 1 | 6.3 |
+| olivecolumn power | 1 | 5.1 |
+| olivecolumn coupling | 5 | 4.8 |
+| olivecolumn strongarm_offset | 30 | 4.7 |
+| olivecolumn seqflow | 1 | 2.5 |
+| olivecolumn biasstart and biasstart_1us | 10 | 2.2 |
+| olivecolumn offcur | 1 | 1.0 |
 | olivecolumn loop | 5 | 0.8 |
-| opamp opamp_loop | 3 | 0.6 |
-| cim_cell cell | 5 | 0.5 |
-| cim_array cim_array | 3 | 0.4 |
+| opamp opamp_loop | 3 | 0.4 |
+| cim_cell cell | 5 | 0.4 |
+| cim_array cim_array | 3 | 0.3 |
 | faults of every configuration | 5 | 0.4 |
-| the rest (strongarm, layout rules, model_step, seqbench, array_wiring) | 28 | 0.5 |
-| all | 155 | 156.1 |
+| the rest (strongarm, layout rules, model_step, seqbench, array_wiring) | 28 | 0.4 |
+| all | 155 | 146.9 |
 
 The column bench reads its written pattern in two reads, the pattern and its complement as row
 inputs, in place of sixteen one-hot reads and three mixed reads, which took it from 37 cycles to
 20 (doc/notes/ci-time.rst). The table sums to more than the 140 minutes that the plan gives each
-piece of work's table, so the margin that the tile's benches will need is not there yet; the
-whole run is within its 170 CPU minutes.
+piece of work's table (139.9 and 156.1 in the two runs before), so the margin that the tile's
+benches will need is not there yet and stays listed; the whole run is within its 170 CPU minutes.
 
 ## Layout of the project
 
