@@ -4,11 +4,15 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MODEL_RUN := build/model/spec/model/tt
 MODEL_PARAMS := $(MODEL_RUN)/model_params.svh
 
-.PHONY: column test pytest gds signoff model model-corners model-records sequencer seqflow datasheet biasstart-slow crossings slowrate-sweep generate clean
+.PHONY: column tile test pytest gds signoff model model-corners model-records sequencer seqflow datasheet biasstart-slow crossings slowrate-sweep generate clean
 
 # the whole column at tt: its levels, errors, step and linearity
 column: gds
 	signoff sim signoff/olivecolumn.toml column --corner tt --samples 0
+
+# the tile of four columns at tt: wrong reads, crosstalk, the phases at the far column, supply and wake
+tile: gds
+	signoff sim signoff/olivecolumn.toml tile --corner tt
 
 test: pytest gds signoff
 

@@ -66,11 +66,7 @@ The last column names the bench or row that covers it, all in ``signoff/olivecol
      - 32 columns sharing one PMOS bias line: the switching of every local reference kicked the
        shared line by 67 mV inside the settling window.
      - biasgen gives each column its own cascoded leg into the column's local reference.
-     - no run yet. A single column has one leg and nothing to share, so the case exists only once
-       columns are tiled; the tile bench comes with the tile. Between windows the leg clamp holds
-       iref at 0.14 V at ss_cold against 0.41 V in the window, and vcas moves by about 10 mV at
-       each en edge (biasstart bench, schematic): harmless in one column, and the kick that a
-       shared generator must absorb once columns are tiled.
+     - legs bench and tile bench (section The tile below)
    * - F8
      - major
      - ss_cold, count 16. Slew was taken as 100 V/us where I_tail/Cm1 gives 50 to 63 V/us, and xen
@@ -350,6 +346,70 @@ from the column benches once they ran on it.
        benches add up to 139.9 to 156.1 minutes, about the plan's 140 a piece of work, which
        stays listed (ci_bench_table).
      - README, CI time; doc/notes/ci-time.rst
+
+The tile
+--------
+
+F7 was raised on the first plan and waited for the tile; T1, T2 and T5 were raised on the plan for
+the tile, and W7 on the restored window. Every figure is from the schematic, from ``signoff sim``
+of the named bench in the working tree that the tile landed with; the CI run of that commit is in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - F7
+     - Columns sharing one PMOS bias line kick it at every window edge, and every column's
+       reference moves inside its settling window.
+     - Fixed. The core (biasgen) feeds each slice over its own cascoded leg (bias_leg), which
+       sends a current, not a gate voltage, so each column's switching lands on its own iref.
+       The victim column's levels move 0.045 count at most when the other three read 16
+       instead of 0 (tile bench at tt, ss_cold and ff_hot).
+     - crosstalk and tile_errors (tile bench); leg_edge, leg_autozero, leg_spread (legs bench)
+   * - T1
+     - Test mode, four comparators kicking one shared vth decoupling: a victim half a count from
+       its threshold is decided by its neighbours.
+     - Fixed. Each slice has its own vth node behind about 5 kOhm of rppd into 0.49 pF, vout's
+       load, and its own vcm node behind about 300 Ohm into 3.75 pF; the column of one is the
+       same slice. A first vcm resistor of 2 kOhm recovered too slowly for the auto-zero
+       interval (doc/notes/slice-references.rst). In the tile bench the victim sits half a count inside its level at counts 0
+       and 16 while the other three decide the other way, and every bit is right.
+     - tile_errors (tile bench, two test-mode reads)
+   * - T2
+     - CI. Cutting the column bench's readback from 16 reads to 2 saves about 51 CPU minutes,
+       and a tile bench at five corners plus four-leg start-up runs brings the total back to
+       185 to 200.
+     - The column bench reads its pattern and its complement (20 cycles). The tile bench runs
+       seven cycles at tt, ss_cold and ff_hot only, and the legs bench reads its two corners on
+       a copy of each column's reference instead of four op-amps. The offset bench reads after
+       one warm-up cycle instead of two, which moves no sample by more than 0.15 mV. Loosening
+       the simulator's tolerance was measured and not kept: reltol=1e-3 stopped a column sample
+       and the settle bench's operating point at ss_cold, and 5e-4 stopped column sample 8.
+     - README, CI time
+   * - T5
+     - ss_cold and sf_cold, every en edge. The clamp let each leg half collapse between windows,
+       four legs put four times the charge on the core's 0.6 pF vcas line, and identical
+       schematic legs show no spread.
+     - Partly fixed. vn and vcas carry 2.4 pF each, so four legs lift vcas 6 mV an edge at
+       ss_cold where 0.6 pF gave 19 mV, and the core's unit device is 8 by 2 um, which halves
+       the legs' spread; the spread and the current when az opens are met with mismatch. The
+       current 2 ns after en is missed and listed (leg_edge): the clamp lets iref fall to 0.14 V
+       at ss_cold, and the column's reference recharges it and its wire when the cut closes,
+       9.35% on the far leg. A clamp that held iref at its window level met the row (1.45% over
+       ten samples) but slowed the op-amp's wake past 5 ns at ss_cold and moved the count-0
+       level at fs_hot, so it was not kept (doc/notes/bias-legs.rst).
+     - leg_edge, leg_autozero, leg_spread (legs bench, 10 samples at ss_cold and sf_cold);
+       bias_startup, bias_startup_1us, bias_leg and bias_leg_1us with four legs
+   * - W7
+     - CI on a clean clone took 197 to 238 CPU minutes with the same decks.
+     - See the README's table of the last clean run with the tile; the sum and its margin are
+       recorded there and in signoff/pending while it exceeds the plan's 140 minutes.
+     - README, CI time
 
 Review of the test sequencer
 ----------------------------

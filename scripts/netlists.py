@@ -67,8 +67,92 @@ def array_pins() -> str:
     return f"{words} bl blb {rows}"
 
 
-def olivecolumn(name: str = "olivecolumn", amplifier_supply: str = "vdd") -> str:
-    """The column; the offcur bench puts the op-amp on a supply of its own."""
+def slice_pins() -> str:
+    words = " ".join(f"word{row}" for row in range(CELLS))
+    rows = " ".join(f"xb{row}" for row in range(CELLS))
+    return f"d vcm vth vout above {words} {rows} rst rstb az azb en enb cclk iref"
+
+
+# phase lines that cross every slice, with their estimated wire over one slice's pitch
+PHASE_WIRES = {"en": "15f", "enb": "15f", "rst": "20f", "rstb": "20f", "az": "20f", "azb": "20f", "cclk": "20f"}
+ROW_WIRE = "15f"
+
+
+def column_slice(name: str = "column_slice", amplifier_supply: str = "vdd", held: bool = False) -> str:
+    """One column of the tile: the array, its read-out and write driver, and its own vcm and vth nodes."""
+    extra = "" if amplifier_supply == "vdd" else f" {amplifier_supply}"
+    enable = "vdd vss" if held else "en enb"
+    lines = [
+        NOTE,
+        f".subckt {name} {slice_pins()} vdd vss{extra}",
+        "",
+        "* array and read-out",
+        f"xamp vcm_local col vout {enable} iref {amplifier_supply} vss opamp",
+        f"xarray {array_pins()} col vout vcm_local rst rstb az azb vdd vss cim_array",
+        "xcomparator vout vth_local cclk above vdd vss strongarm",
+        "",
+        "* write driver",
+        "xbl_driver bl d vdd vss sg13g2_buf_2",
+        "xblb_driver blb d vdd vss sg13g2_inv_2",
+        "",
+        "* local references",
+        "* each slice has its own vcm and vth nodes behind a series rppd, so that a comparator's kick",
+        "* stays common mode with its own vout and the pins set only the dc level",
+        "xvcm_series vcm vcm_local vss rppd w=2u l=2u         $ about 300 Ohm, so vcm_local is back within the auto-zero interval",
+        "xvcm_decap vcm_local vss cap_cmim w=50u l=50u",
+        "xvth_series vth vth_local vss rppd w=1u l=19u        $ about 5 kOhm, 2.5 ns with the decoupling",
+        "xvth_decap vth_local vss cap_cmim w=18u l=18u        $ vout's load outside the op-amp",
+        "",
+        "* estimated wire loads",
+        "xvout_wire vout vss cparasitic c=30f",
+    ]
+    lines += [f"x{net}_wire {net} vss cparasitic c={value}" for net, value in PHASE_WIRES.items()]
+    lines += [f"xxb{row}_wire xb{row} vss cparasitic c={ROW_WIRE}" for row in range(CELLS)]
+    lines += [f"xword{row}_wire word{row} vss cparasitic c={ROW_WIRE}" for row in range(CELLS)]
+    lines += ["", f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def periphery(columns: int) -> list[str]:
+    """The blocks that every slice shares: phases, the bias core with one leg a slice, the row and word gates."""
+    lines = [
+        "* phases",
+        "xphases clk tm rst rstb az azb en enb xen wen cclk vdd vss phases",
+        "xxen_wire xen vss cparasitic c=25f",
+        "xwen_wire wen vss cparasitic c=25f",
+        "",
+        "* supply decoupling",
+        "* the grid's 1 Ohm on each rail leaves the supply node stiff at every edge of four slices;",
+        "* without this the tile's run stopped at ff_hot on a time step too small at vdd",
+        "xsupply_decap vdd vss cap_cmim w=60u l=60u",
+        "",
+        "* bias core and one leg a slice",
+        "* the legs sit at the core and send their currents to the slices, each over its own wire",
+        "xbias vn vcas vp vdd vss biasgen",
+    ]
+    for column in range(columns):
+        lines.append(f"xleg{column} iref{column} vn vcas vp vdd vss bias_leg")
+    for column in range(columns):
+        lines.append(f"xiref{column}_wire iref{column} vss cparasitic c={20 * (column + 1)}f")
+    lines += ["", "* row drivers and gated word lines"]
+    for row in range(CELLS):
+        lines += [
+            f"xrow{row} xb{row} x{row} xen vdd vss sg13g2_nand2_1",
+            f"xword{row} word{row} wl{row} wen vdd vss sg13g2_and2_1",
+        ]
+    return lines
+
+
+def slice_instance(column: int, suffix: str, slice_name: str, supply: str) -> str:
+    words = " ".join(f"word{row}" for row in range(CELLS))
+    rows = " ".join(f"xb{row}" for row in range(CELLS))
+    extra = f" {supply}" if supply else ""
+    return (f"xslice{column} d{suffix} vcm vth vout{suffix} above{suffix} {words} {rows} "
+            f"rst rstb az azb en enb cclk iref{column} vdd vss{extra} {slice_name}")
+
+
+def olivecolumn(name: str = "olivecolumn", amplifier_supply: str = "vdd", slice_name: str = "column_slice") -> str:
+    """The tile of one; the offcur and settle benches put the op-amp on a supply of its own."""
     rows = " ".join(f"x{row}" for row in range(CELLS))
     words = " ".join(f"wl{row}" for row in range(CELLS))
     extra = "" if amplifier_supply == "vdd" else f" {amplifier_supply}"
@@ -76,36 +160,40 @@ def olivecolumn(name: str = "olivecolumn", amplifier_supply: str = "vdd") -> str
         NOTE,
         f".subckt {name} clk tm d vcm vth vout above {rows} {words} vdd vss{extra}",
         "",
-        "* phases, bias and read-out",
-        "xphases clk tm rst rstb az azb en enb xen wen cclk vdd vss phases",
-        "xbias iref vdd vss biasgen",
-        f"xamp vcm col vout en enb iref {amplifier_supply} vss opamp",
-        f"xarray {array_pins()} col vout vcm rst rstb az azb vdd vss cim_array",
-        "xcomparator vout vth cclk above vdd vss strongarm",
+        "* slice",
+        slice_instance(0, "", slice_name, amplifier_supply if extra else ""),
         "",
-        "* write driver",
-        "xbl_driver bl d vdd vss sg13g2_buf_2",
-        "xblb_driver blb d vdd vss sg13g2_inv_2",
-        "",
-        "* estimated wire loads",
-        "xxen_wire xen vss cparasitic c=25f",
-        "xwen_wire wen vss cparasitic c=25f",
-        "xen_wire en vss cparasitic c=15f",
-        "xenb_wire enb vss cparasitic c=15f",
-        "xvout_wire vout vss cparasitic c=30f",
-        "",
-        "* reference decoupling",
-        "* vth carries the capacitance that vout has outside the op-amp, so the kickback is common mode",
-        "xvcm_decap vcm vss cap_cmim w=50u l=50u",
-        "xvth_decap vth vss cap_cmim w=18u l=18u",
-        "",
-        "* row drivers and gated word lines",
     ]
-    for row in range(CELLS):
-        lines += [
-            f"xrow{row} xb{row} x{row} xen vdd vss sg13g2_nand2_1",
-            f"xword{row} word{row} wl{row} wen vdd vss sg13g2_and2_1",
-        ]
+    lines += periphery(1)
+    lines += ["", f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+TILE_COLUMNS = 4
+
+
+def olivetile(name: str = "olivetile", metered: int | None = None) -> str:
+    """Four slices on one periphery; a bench may put one slice's op-amp on a supply pin of its own."""
+    rows = " ".join(f"x{row}" for row in range(CELLS))
+    words = " ".join(f"wl{row}" for row in range(CELLS))
+    columns = range(TILE_COLUMNS)
+    data = " ".join(f"d{column}" for column in columns)
+    outputs = " ".join(f"vout{column}" for column in columns)
+    bits = " ".join(f"above{column}" for column in columns)
+    extra = "" if metered is None else f" vdda{metered}"
+    lines = [
+        NOTE,
+        f".subckt {name} clk tm {data} vcm vth {outputs} {bits} {rows} {words} vdd vss{extra}",
+        "",
+        "* slices, column 0 next to the periphery",
+    ]
+    for column in columns:
+        if column == metered:
+            lines.append(slice_instance(column, str(column), "column_slice_metered", f"vdda{column}"))
+        else:
+            lines.append(slice_instance(column, str(column), "column_slice", ""))
+    lines.append("")
+    lines += periphery(TILE_COLUMNS)
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
 
@@ -114,7 +202,9 @@ def main() -> None:
     for name in SWITCHES:
         (ROOT / "spice" / f"{name}.spice").write_text(switch(name))
     (ROOT / "spice" / "cim_array.spice").write_text(cim_array())
+    (ROOT / "spice" / "column_slice.spice").write_text(column_slice())
     (ROOT / "spice" / "olivecolumn.spice").write_text(olivecolumn())
+    (ROOT / "spice" / "olivetile.spice").write_text(olivetile())
 
 
 if __name__ == "__main__":

@@ -36,9 +36,10 @@ xwen_delay wen wen_d2 vdd vss delay
 xwen_n wen_late_n wen_d2 vdd vss sg13g2_inv_1
 xrst_hold rst_hold en_late wen_late_n vdd vss sg13g2_and2_1
 xrst_pre rst_pre ck wen_late_n en_late ck_n rst_hold vdd vss sg13g2_a221oi_1
-xrst_a rst_mid rst_pre vdd vss sg13g2_inv_1
-xrst rst rst_mid vdd vss sg13g2_inv_2                    ; switch gates
-xrstb rstb rst_pre vdd vss sg13g2_inv_1
+xrst_a rst_mid rst_pre vdd vss sg13g2_inv_2
+xrst rst rst_mid vdd vss sg13g2_inv_4                    ; switch gates of four columns
+xrstb_a rstb_mid rst_mid vdd vss sg13g2_inv_2            ; keeps the a221oi's slow edge off both last stages
+xrstb rstb rstb_mid vdd vss sg13g2_inv_4                 ; same as rst's, so the pair skew holds with one column or four
 
 * bias enable, raised a start delay after rst opens and dropped at the end of the return
 * the start delay repeats the hold and return delays behind clk's falling edge, so the window
@@ -47,10 +48,10 @@ xstart_hold rst start_held vdd vss delay length=42u side=14u       ; copy of the
 xstart_return start_held rst_d2 vdd vss delay length=40u side=14u ; copy of the return delay
 xrst_n rst_late_n rst_d2 vdd vss sg13g2_inv_1
 xen_pre en_pre_n rst_late_n ck_n returned vdd vss sg13g2_o21ai_1
-xen_mid en_mid en_pre_n vdd vss sg13g2_inv_2
-xen_a en_a en_mid vdd vss sg13g2_inv_2
-xen en en_a vdd vss sg13g2_inv_4                         ; op-amp switch gates
-xenb enb en_mid vdd vss sg13g2_inv_2                      ; one stage at half the drive of en's last, so the pair crosses together
+xen_mid en_mid en_pre_n vdd vss sg13g2_inv_4            ; a sharp edge into both sides of the pair
+xen_a en_a en_mid vdd vss sg13g2_inv_4
+xen en en_a vdd vss sg13g2_inv_8                         ; op-amp switch gates of four columns
+xenb enb en_mid vdd vss sg13g2_inv_8                     ; en's drive, its heavier pmos load takes up en's extra stage
 xen_delay en en_late vdd vss delay
 
 * auto-zero delay
@@ -65,9 +66,10 @@ xth_n th_n rc vdd vss sg13g2_inv_2                       ; its threshold moves l
 xth th th_n vdd vss sg13g2_inv_1
 xaz_hold hold az_hold vdd vss delay                       ; az closes just after xen falls, a phase gap apart
 xaz_pre az_pre en_late th az_hold vdd vss sg13g2_nand3_1
-xaz_a az_mid az_pre vdd vss sg13g2_inv_1
-xaz az az_mid vdd vss sg13g2_inv_2                       ; switch gates
-xazb azb az_pre vdd vss sg13g2_inv_1
+xaz_a az_mid az_pre vdd vss sg13g2_inv_2
+xaz az az_mid vdd vss sg13g2_inv_4                       ; switch gates of four columns
+xazb_a azb_mid az_mid vdd vss sg13g2_inv_2               ; as rst's pair
+xazb azb azb_mid vdd vss sg13g2_inv_4
 
 * sample enable, set by az falling, dropped by the end of the hold and cleared once rst has closed
 xaz_delay az az_late vdd vss delay

@@ -5,7 +5,8 @@ vdd vdd 0 {vdd}
 vcm_source vcm_source 0 {0.75*vdd}
 rcm vcm_source vcm 1k
 xvcm_decap vcm 0 cap_cmim w=50u l=50u
-xbias iref vdd 0 biasgen
+xbias vn vcas vp vdd 0 biasgen
+xleg iref vn vcas vp vdd 0 bias_leg
 
 * phases held: bias on, reset open, auto-zero set by vaz
 vrst rst 0 0

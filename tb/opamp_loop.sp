@@ -4,6 +4,7 @@ op-amp loop gain in unity-gain auto-zero, through a Tian probe at the op-amp out
 .include spice/reset_switch.spice
 .include spice/autozero_switch.spice
 .include spice/biasgen.spice
+.include spice/bias_leg.spice
 .include spice/cim_cell.spice
 .include spice/strongarm.spice
 
@@ -12,7 +13,8 @@ vdd vdd 0 {vdd}
 vcm_source vcm_source 0 {0.75*vdd}
 rcm vcm_source vcm 1k
 xvcm_decap vcm 0 cap_cmim w=50u l=50u
-xbias iref vdd 0 biasgen
+xbias vn vcas vp vdd 0 biasgen
+xleg iref vn vcas vp vdd 0 bias_leg
 
 * bias on, reset open, auto-zero switch closed
 ven en 0 {vdd}

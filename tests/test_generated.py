@@ -14,7 +14,9 @@ def test_parent_netlists_are_current():
     assert (ROOT / "spice" / "cim_array.spice").read_text() == netlists.cim_array()
     for name in netlists.SWITCHES:
         assert (ROOT / "spice" / f"{name}.spice").read_text() == netlists.switch(name)
+    assert (ROOT / "spice" / "column_slice.spice").read_text() == netlists.column_slice()
     assert (ROOT / "spice" / "olivecolumn.spice").read_text() == netlists.olivecolumn()
+    assert (ROOT / "spice" / "olivetile.spice").read_text() == netlists.olivetile()
 
 
 def test_benches_are_current():
@@ -100,12 +102,32 @@ def test_word_pulses_start_on_the_falling_clock_edge():
 
 
 def test_held_column_ties_only_the_amplifier_enable():
-    held = benches.held_column()
-    switched = netlists.olivecolumn("olivecolumn_held").splitlines()[2:]
+    held = netlists.column_slice("column_slice_held", held=True).splitlines()
+    switched = netlists.column_slice("column_slice_held").splitlines()
     changed = [(before, after) for before, after in zip(switched, held) if before != after]
     assert len(held) == len(switched)
-    assert changed == [("xamp vcm col vout en enb iref vdd vss opamp",
-                        "xamp vcm col vout vdd vss iref vdd vss opamp")]
+    assert changed == [("xamp vcm_local col vout en enb iref vdd vss opamp",
+                        "xamp vcm_local col vout vdd vss iref vdd vss opamp")]
+    assert any(line.startswith("xslice0 ") and line.endswith(" column_slice_held") for line in benches.held_column())
+
+
+def test_column_of_one_is_the_tiles_slice():
+    column = netlists.olivecolumn()
+    tile = netlists.olivetile()
+    slices = [line for line in tile.splitlines() if line.startswith("xslice")]
+    assert len(slices) == netlists.TILE_COLUMNS
+    assert all(line.endswith(" column_slice") for line in slices)
+    assert sum(line.startswith("xslice") and line.endswith(" column_slice") for line in column.splitlines()) == 1
+
+    # the shared cells are the same in both, and each slice has its own leg
+    def cells(text, prefix):
+        return sorted(line.split()[-1] for line in text.splitlines() if line.startswith(prefix))
+    for prefix in ("xphases", "xbias", "xrow", "xword"):
+        assert cells(column, prefix) == cells(tile, prefix), prefix
+    legs = [line.split()[1] for line in tile.splitlines() if line.startswith("xleg")]
+    assert legs == [f"iref{column}" for column in range(netlists.TILE_COLUMNS)]
+    for column, line in enumerate(slices):
+        assert f" iref{column} " in line
 
 
 def test_power_bench_runs_both_columns_alike():
@@ -132,3 +154,59 @@ def test_drift_samples_lie_inside_the_off_phase():
     deck = benches.drift_deck()
     for after in benches.DRIFT_AFTER_NS:
         assert f'echo "vbn_off{after}_mv = $&vbn_off{after}_mv"' in deck
+
+
+def test_tile_bench_is_current():
+    assert (ROOT / "tb" / "tile.sp").read_text() == benches.tile_deck()
+    assert (ROOT / "tb" / "phases.sp").read_text() == benches.phases_deck()
+
+
+def weights_before_each_read(reads):
+    """Each column's weight (all rows alike) at each read, from the writes of the cycle before it."""
+    stored, seen = None, []
+    everything = (1 << benches.ROWS) - 1
+    for read in reads:
+        seen.append(stored)
+        for mask, bits in read.cycle.writes:
+            assert mask == everything
+            stored = bits
+    return seen
+
+
+def test_tile_reads_hold_the_counts_that_they_expect():
+    reads = benches.tile_reads()
+    columns = range(netlists.TILE_COLUMNS)
+    for read, weights in zip(reads, weights_before_each_read(reads)):
+        if read.cycle.kind == "warmup":
+            continue
+        assert read.cycle.inputs == (1 << benches.ROWS) - 1
+        assert [read.expect(column) for column in columns] == [benches.ROWS * weights[column] for column in columns]
+
+
+def test_tile_crosstalk_pairs_differ_only_in_the_other_columns():
+    reads = benches.tile_reads()
+    kinds = {read.cycle.kind: k for k, read in enumerate(reads)}
+    for quiet, busy in [("zero_quiet", "zero_busy"), ("full_quiet", "full_busy")]:
+        a, b = reads[kinds[quiet]], reads[kinds[busy]]
+        assert a.victim == b.victim and a.others == 0 and b.others == benches.ROWS
+
+        # the victim's own previous count is the same before both reads, and neither follows the first window
+        assert reads[kinds[quiet] - 1].victim == reads[kinds[busy] - 1].victim
+        assert min(kinds[quiet], kinds[busy]) >= 2
+
+
+def test_tile_test_reads_put_the_others_on_the_other_side():
+    tests = [read for read in benches.tile_reads() if read.cycle.test]
+    assert len(tests) == 2
+    for read in tests:
+        assert abs(read.victim - read.cycle.threshold) == 0.5
+        victim_above = read.victim < read.cycle.threshold
+        others_above = read.others < read.cycle.threshold
+        assert victim_above != others_above
+    assert {read.victim for read in tests} == {0, benches.ROWS}
+
+
+def test_tile_wake_follows_the_victims_count_16():
+    reads = benches.tile_reads()
+    wake = next(k for k, read in enumerate(reads) if read.cycle.kind == "zero_after_full")
+    assert reads[wake - 1].victim == benches.ROWS

@@ -17,10 +17,12 @@ the switch toggles as it does in the op-amp from the first cycle on. The leg cur
 45 ns into each bias window. Its final value is the mean of the last ten windows, and the start-up
 time is the first window within 5% of it, so it has a resolution of 100 ns. The own current is the
 generator's supply current averaged over the last ten whole cycles. The three benches run one
-deck, tb/biasstart.sp, with the ramp as its parameter, and each run ends 20 us after the ramp.
+deck, tb/biasstart.sp, with the ramp as its parameter, and each run ends 8 us after the ramp.
 
 Every figure below is from the schematic, from biasstart, biasstart_1us and biasstart_200us run
-by ``signoff sim`` at each corner.
+by ``signoff sim`` at each corner. They were taken with the generator of one column, one leg and 0.6 pF on
+vn and vcas; the core of the tile, with four legs and 2.4 pF on each line, is in
+doc/notes/bias-legs.rst.
 
 .. list-table::
    :header-rows: 1

@@ -37,6 +37,26 @@ and the extracted array.
                                                                            └──► above
 ```
 
+The tile, olivetile, is four such columns side by side on one periphery. Each column is a slice
+(spice/column_slice.spice): its array, op-amp, comparator and write driver, and its own vcm and vth
+nodes, each a series rppd from the shared pin into the slice's own decoupling, so that a
+comparator's kick stays common mode with its own vout. The row drivers and word gates, the phase
+generator and the bias core are shared, and the core feeds each slice over its own leg (bias_leg),
+which sits at the core and sends its current to the slice's iref. scripts/netlists.py types the
+column (spice/olivecolumn.spice) as the tile of one, with the same shared cells, so that the column
+that the locked rows judge is the tile's slice.
+
+```
+            x[15:0], wl[15:0] ─► row NAND2 and word AND ──xb[i], word[i]──┬──────────┬──────────┬──────────┐
+            clk, tm ─────────► phases ──── rst az en xen wen cclk ────────┤          │          │          │
+                               biasgen core ─ bias_leg x4 ── iref0..3 ───►│          │          │          │
+            vcm, vth ──────────────────────── rppd into each slice ──────►│          │          │          │
+                                                                    ┌─────┴──┐ ┌─────┴──┐ ┌─────┴──┐ ┌─────┴──┐
+            d[3:0] ────────────────────────────────────────────────►│slice 0 │ │slice 1 │ │slice 2 │ │slice 3 │
+                                                                    └──┬───┬─┘ └──┬───┬─┘ └──┬───┬─┘ └──┬───┬─┘
+                                                                  vout0 above0  vout1 above1  vout2 above2  vout3 above3
+```
+
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the read cycle, the test
 mode and its sequencer, the production test procedure, every figure with its corner and source,
 the real-number model, the noise estimate and the main curves.
@@ -97,6 +117,7 @@ one row:
 | opamp_layout_well_tie_on_ground | layout: an n-well tie of the drawn op-amp on vss | LVS of signoff/opamp.toml |
 | cim_cell_layout_access_gate_unstrapped | layout: one access gate of the cell left off the word line | LVS of signoff/cim_cell.toml |
 | sequencer_thermometer_extra_row | logic: the sequencer writes one row too many for every count | sequencer_bench |
+| bias_leg_clamp_gate_on_vdd | circuit: the gate of the bias leg's clamp tied to vdd instead of vp, so the clamp takes part of the leg in the window | bias_leg |
 
 Each block's shortest bench also ran once at seven crossings of process, supply, temperature and
 passives outside the five corners (``make crossings``, doc/crossings.rst). Rows not met yet, and
@@ -126,6 +147,7 @@ run with:
 
 | target | what it runs |
 |---|---|
+| `make tile` | the tile bench at tt: four columns with a victim at counts 0 and 16, its crosstalk, the phases at the far column, the supply current a column and the wake |
 | `make model` | the model bench at tt: block runs, the model in Icarus and the transistor column driven by the sequencer's RTL |
 | `make model-corners` | the same at the four other corners, recorded in the datasheet |
 | `make model-records` | every weight pattern, 100000 random pairs and the supply sweep on the model of the last `make model`, which runs first if there is none |
@@ -180,8 +202,8 @@ benches will need is not there yet and stays listed; the whole run is within its
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file; cim_array.spice, reset_switch.spice, autozero_switch.spice and olivecolumn.spice are typed out by scripts/netlists.py |
-| tb/ | ngspice benches and the Icarus benches of the sequencer and the model; column, offset, settle, power, offcur, slowrate, drift, coupling, the sweep's decks in tb/sweep/ and the model bench's two column halves are typed out by scripts/benches.py; tb/model/ holds the model bench's decks. The three supply-ramp benches share tb/biasstart.sp, whose parameter ramp is 10 us unless a row sets it with `at = {ramp = ...}`, since a `[[bench]]` entry takes no parameters |
+| spice/ | one block a file; cim_array.spice, reset_switch.spice, autozero_switch.spice, column_slice.spice, olivecolumn.spice (the tile of one) and olivetile.spice (the tile of four) are typed out by scripts/netlists.py |
+| tb/ | ngspice benches and the Icarus benches of the sequencer and the model; column, offset, settle, power, offcur, slowrate, drift, coupling, phases, tile, the sweep's decks in tb/sweep/ and the model bench's two column halves are typed out by scripts/benches.py, with the phase generator's figures from scripts/phase_figures.py; tb/legs.sp is the bias legs' bench; tb/model/ holds the model bench's decks. The three supply-ramp benches share tb/biasstart.sp, whose parameter ramp is 10 us unless a row sets it with `at = {ramp = ...}`, since a `[[bench]]` entry takes no parameters |
 | rtl/ | sequencer.sv, the synthesisable test sequencer |
 | model/ | the real-number model: olivecolumn.sv and its synthesisable weight latches, olivecolumn_cells.sv |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
