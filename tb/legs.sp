@@ -8,7 +8,12 @@ vphases_supply vdd_phases 0 pwl(0 0 2n {vdd})
 
 * clock and test mode
 vclk clk_source 0 pulse(0 {vdd} 600n 0.2n 0.2n 49.8n 100n)
-xclk_buffer clk clk_source vdd_phases 0 sg13g2_buf_2
+
+* the tester's 1 kOhm into 10 fF of wire ahead of the buffer, as in the column's benches; driven
+* straight from the source, the buffer's inner node stopped a mismatch sample at sf_cold
+rclk clk_source clk_in 1k
+xclk_wire clk_in 0 cparasitic c=10f
+xclk_buffer clk clk_in vdd_phases 0 sg13g2_buf_2
 vtm tm 0 0
 
 xphases clk tm rst rstb az azb en enb xen wen cclk vdd_phases 0 phases

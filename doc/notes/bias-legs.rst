@@ -30,6 +30,10 @@ current when az opens                       0.19%             0.14%             
 leg current 45 ns after en                  12.97 uA          14.94 uA
 ==========================================  ================  ================  ========
 
+Over ten mismatch samples at each corner the worst leg's current 2 ns after en lies up to 10.8% from
+its value at 45 ns (ss_cold), the current when az opens within 0.21%, and the four legs within
+2.46% of their mean, against 2%, 2% and 5% (the bench as committed, 20 runs).
+
 Between windows the clamp holds iref at 0.14 V at ss_cold against 0.41 V in the window, so the leg's
 cascode leaves saturation and, when en rises, the column's reference recharges iref and its wire.
 The far leg, on 80 fF, recovers last. The core barely takes part: its lines move 6 mV (vcas) and
