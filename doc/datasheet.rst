@@ -242,57 +242,57 @@ every corner, the worst corner is given.
      - 0
      - extracted op-amp and array
    * - output step
-     - 29.96 mV
+     - 29.97 mV
      - tt
      - 28.5 to 31.5 mV
      - extracted op-amp and array
    * - deviation from the best-fit line, counts 0 to 16
-     - 0.040 count
+     - 0.033 count
      - fs_hot
      - 0.3 count
      - extracted op-amp and array
    * - the same, 10 mismatch samples
-     - 0.023 count
-     - tt sample 5
+     - 0.018 count
+     - tt sample 4
      - 0.3 count
      - extracted op-amp and array
    * - output offset at count 0, mean and three sigma, 30 mismatch samples
-     - -3.4 to 8.2 mV
+     - -5.1 to 8.4 mV
      - tt
      - within 18 mV
      - extracted op-amp and array
    * - distance from the final value 40 ns after en
-     - 0.008 count
+     - 0.006 count
      - ff_hot
      - 0.25 count
      - extracted op-amp and array
    * - output still holding the count after en rises
-     - 41.27 ns
+     - 41.26 ns
      - ss_cold
      - 40 ns
      - schematic phases, extracted loads
    * - bias window, en high
-     - 49.26 ns
+     - 49.25 ns
      - ff_hot
      - 50 ns
      - schematic phases, extracted loads
    * - change of the count-0 output after a count-16 read
-     - 0.049 count
+     - 0.032 count
      - ss_cold
      - 0.1 count
      - extracted op-amp and array
    * - vout's excursion during the wake, after a count-16 read
-     - 51.8 mV (missed)
-     - tt
+     - 53.0 mV (missed)
+     - ff_hot
      - 50 mV
      - extracted op-amp and array
    * - wake, en to the op-amp's supply within 10%
-     - 4.02 ns
+     - 3.54 ns
      - ss_cold
      - 5 ns
      - extracted op-amp and array
    * - count-0 shift after a count-16 read and a 950 ns off phase (1 MHz)
-     - 0.42 count (missed)
+     - 0.41 count (missed)
      - ff_hot
      - 0.1 count
      - extracted op-amp and array
@@ -302,12 +302,12 @@ every corner, the worst corner is given.
      - 50 mV
      - extracted op-amp and array
    * - row lines' coupling into a count-0 read, every row input toggled, all weights 0
-     - 0.0015 count
-     - fs_hot
+     - 0.0012 count
+     - ff_hot
      - 0.1 count
      - extracted op-amp and array
    * - loop phase margin, amplify, first and last 0 dB crossing
-     - 77.8 deg
+     - 77.9 deg
      - fs_hot
      - 55 deg
      - extracted op-amp and array
@@ -317,7 +317,7 @@ every corner, the worst corner is given.
      - 6 dB
      - extracted op-amp and array
    * - loop phase margin, unity-gain auto-zero
-     - 63.8 deg
+     - 63.9 deg
      - fs_hot
      - 45 deg
      - extracted op-amp and array
@@ -327,32 +327,32 @@ every corner, the worst corner is given.
      - 6 dB
      - extracted op-amp and array
    * - average supply current at 10 MHz
-     - 317 uA
+     - 322 uA
      - tt
      - 400 uA
      - extracted op-amp and array
    * - supply current against the same column with the bias held on
-     - 0.543
+     - 0.549
      - tt
      - 0.6
      - extracted op-amp and array
    * - op-amp current between windows (stretch row)
-     - 4.17 uA (missed)
+     - 5.42 uA (missed)
      - ff_hot
      - 2 uA
      - extracted op-amp and array
    * - bias start-up on a 10 us supply ramp
-     - 8.20 us
+     - 8.00 us
      - fs_hot
      - 12 us
      - schematic
    * - bias start-up on a 1 us supply ramp
-     - 1.20 us
+     - 2.00 us
      - fs_hot
      - 3 us
      - schematic
    * - bias leg current at the end of either ramp
-     - 13.1 to 30.6 uA
+     - 13.0 to 30.6 uA
      - ss_cold, ff_hot
      - 10 to 40 uA
      - schematic
@@ -362,22 +362,22 @@ every corner, the worst corner is given.
      - 0
      - schematic phases, extracted loads
    * - smallest gap between dependent phase edges
-     - 0.66 ns
+     - 0.68 ns
      - ff_hot
      - 0.5 ns
      - schematic phases, extracted loads
    * - largest skew of a switch pair (rst, az, en) with the real loads
-     - 0.089 ns
-     - fs_hot
+     - 0.054 ns
+     - ss_cold
      - 0.2 ns
      - schematic phases, extracted loads
    * - auto-zero interval
-     - 6.45 to 10.36 ns
+     - 6.44 to 10.34 ns
      - ff_hot, ss_cold
      - 6 to 11 ns
      - schematic phases, extracted loads
    * - time left to the comparator before vout moves
-     - 4.45 ns
+     - 4.46 ns
      - ff_hot
      - 4 ns
      - schematic phases, extracted loads
@@ -397,12 +397,12 @@ every corner, the worst corner is given.
      - 4 ns
      - schematic
    * - column level error against the count-0 test ladder
-     - 0.060 count
+     - 0.049 count
      - ss_cold
      - 0.14 count
      - extracted op-amp and array
    * - the same, 10 mismatch samples
-     - 0.042 count
+     - 0.046 count
      - tt sample 4
      - 0.14 count
      - extracted op-amp and array
@@ -413,7 +413,7 @@ every corner, the worst corner is given.
      - within 9.5 mV
      - schematic
    * - model against transistors, counts 0 to 16
-     - 0.020 count
+     - 0.017 count
      - tt
      - 0.2 count
      - model and extracted op-amp and array
@@ -464,8 +464,9 @@ The drawn op-amp, cell and array also pass their own sign-off, ``signoff run sig
 rows on the extracted block (the op-amp's unity-gain loop at tt, ss_cold and ff_hot, the cell's
 write and read at the five corners, the array's step and coupling at tt, ss_cold and ff_hot).
 
-CI run: ``.ci/run`` at commit 7a576f4 on a clean clone with an empty HOME, on an 8-core machine
-(19 min 12 s, 146.6 CPU minutes).
+CI run: ``.ci/run`` at commit 52333fe on a clean clone with an empty HOME, on an 8-core machine
+(25 min 19 s, 166.4 CPU minutes). The column here is the tile's slice, with the bias core, its leg
+and the phase generator sized for four columns.
 
 Model
 -----

@@ -207,7 +207,10 @@ work they led to.
      - Kept. The column benches run the real phase generator into the real loads, so the charge
        that the skew injects is inside the offset, settle and autozero_history rows, all met. The
        phases bench's pair_skew_ns, the largest gap at vdd/2 over the rst, az and en pairs, reads
-       0.037 to 0.094 ns over the five corners, and a row now holds it within 0.2 ns.
+       0.037 to 0.094 ns over the five corners, and a row now holds it within 0.2 ns. With the
+       generator sized for four columns each pair ends in two equal inverters, and the skew reads
+       0.026 to 0.054 ns with one column's loads and at most 0.064 ns with four (CI run at commit
+       52333fe, phases and tile benches).
      - phases bench, row pair_skew at every corner
 
 Review of the built specification
@@ -387,9 +390,10 @@ the README.
      - The column bench reads its pattern and its complement (20 cycles). The tile bench runs
        seven cycles at tt, ss_cold and ff_hot only, and the legs bench reads its two corners on
        a copy of each column's reference instead of four op-amps. The offset bench reads after
-       one warm-up cycle instead of two, which moves no sample by more than 0.15 mV. Loosening
-       the simulator's tolerance was measured and not kept: reltol=1e-3 stopped a column sample
-       and the settle bench's operating point at ss_cold, and 5e-4 stopped column sample 8.
+       one warm-up cycle instead of two, which moves no sample by more than 0.15 mV, and the
+       column bench runs at reltol 5e-4 with 50 fF on its inputs (0.6 of its time points);
+       reltol 1e-3 stopped a column sample and the settle bench's operating point at ss_cold,
+       and 5e-4 with 10 fF on the inputs stopped column sample 8 (doc/notes/ci-time.rst).
      - README, CI time
    * - T5
      - ss_cold and sf_cold, every en edge. The clamp let each leg half collapse between windows,
@@ -407,9 +411,11 @@ the README.
        bias_startup, bias_startup_1us, bias_leg and bias_leg_1us with four legs
    * - W7
      - CI on a clean clone took 197 to 238 CPU minutes with the same decks.
-     - See the README's table of the last clean run with the tile; the sum and its margin are
-       recorded there and in signoff/pending while it exceeds the plan's 140 minutes.
-     - README, CI time
+     - Met for the whole run, not for the benches' table. With the tile's benches a clean run
+       took 166.4 CPU minutes and 25.3 minutes (commit 52333fe), within 170, and its benches add
+       up to 166.7 minutes against the plan's 140 a piece of work, which stays listed
+       (ci_bench_table); the tile bench is 20.2 of them and the legs bench 5.0.
+     - README, CI time; doc/notes/ci-time.rst
 
 Review of the test sequencer
 ----------------------------

@@ -99,7 +99,7 @@ def column_slice(name: str = "column_slice", amplifier_supply: str = "vdd", held
         "* each slice has its own vcm and vth nodes behind a series rppd, so that a comparator's kick",
         "* stays common mode with its own vout and the pins set only the dc level",
         "xvcm_series vcm vcm_local vss rppd w=2u l=2u         $ about 300 Ohm, so vcm_local is back within the auto-zero interval",
-        "xvcm_decap vcm_local vss cap_cmim w=50u l=50u",
+        "xvcm_decap vcm_local vss cap_cmim w=50u l=50u        $ 3.75 pF, the column's vcm decoupling",
         "xvth_series vth vth_local vss rppd w=1u l=19u        $ about 5 kOhm, 2.5 ns with the decoupling",
         "xvth_decap vth_local vss cap_cmim w=18u l=18u        $ vout's load outside the op-amp",
         "",

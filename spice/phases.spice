@@ -36,7 +36,7 @@ xwen_delay wen wen_d2 vdd vss delay
 xwen_n wen_late_n wen_d2 vdd vss sg13g2_inv_1
 xrst_hold rst_hold en_late wen_late_n vdd vss sg13g2_and2_1
 xrst_pre rst_pre ck wen_late_n en_late ck_n rst_hold vdd vss sg13g2_a221oi_1
-xrst_a rst_mid rst_pre vdd vss sg13g2_inv_2
+xrst_a rst_mid rst_pre vdd vss sg13g2_inv_2             ; the split node, drives one inverter of each side
 xrst rst rst_mid vdd vss sg13g2_inv_4                    ; switch gates of four columns
 xrstb_a rstb_mid rst_mid vdd vss sg13g2_inv_2            ; keeps the a221oi's slow edge off both last stages
 xrstb rstb rstb_mid vdd vss sg13g2_inv_4                 ; same as rst's, so the pair skew holds with one column or four
@@ -49,7 +49,7 @@ xstart_return start_held rst_d2 vdd vss delay length=40u side=14u ; copy of the 
 xrst_n rst_late_n rst_d2 vdd vss sg13g2_inv_1
 xen_pre en_pre_n rst_late_n ck_n returned vdd vss sg13g2_o21ai_1
 xen_mid en_mid en_pre_n vdd vss sg13g2_inv_4            ; a sharp edge into both sides of the pair
-xen_a en_a en_mid vdd vss sg13g2_inv_4
+xen_a en_a en_mid vdd vss sg13g2_inv_4                   ; a quarter of en's last stage
 xen en en_a vdd vss sg13g2_inv_8                         ; op-amp switch gates of four columns
 xenb enb en_mid vdd vss sg13g2_inv_8                     ; en's drive, its heavier pmos load takes up en's extra stage
 xen_delay en en_late vdd vss delay
@@ -66,7 +66,7 @@ xth_n th_n rc vdd vss sg13g2_inv_2                       ; its threshold moves l
 xth th th_n vdd vss sg13g2_inv_1
 xaz_hold hold az_hold vdd vss delay                       ; az closes just after xen falls, a phase gap apart
 xaz_pre az_pre en_late th az_hold vdd vss sg13g2_nand3_1
-xaz_a az_mid az_pre vdd vss sg13g2_inv_2
+xaz_a az_mid az_pre vdd vss sg13g2_inv_2                 ; the split node, as rst's
 xaz az az_mid vdd vss sg13g2_inv_4                       ; switch gates of four columns
 xazb_a azb_mid az_mid vdd vss sg13g2_inv_2               ; as rst's pair
 xazb azb azb_mid vdd vss sg13g2_inv_4

@@ -66,3 +66,32 @@ last, which differs from the one before only in the model bench's block run); th
 bench's share in the last. Their benches added up to 156.1, 139.9 and 146.9 minutes of run-folder
 time, against the 140 that the plan gives each piece of work, which stays listed
 (ci_bench_table).
+
+The tile's benches
+------------------
+
+The tile bench reads seven cycles of four columns at tt, ss_cold and ff_hot, about 6.5 CPU minutes
+a run, and the legs bench 20 mismatch runs of a core, four legs and the phase generator, about
+17 s each. To make room, the solver's tolerance and the warm-up cycles were measured on the column
+and offset benches, each run by ``signoff sim`` on the commit before the tile, with the
+transient's time points counted by ngspice:
+
+=============================  ============================  ======================================
+setting                        time points, column at tt     outcome
+=============================  ============================  ======================================
+reltol 1e-4 (the benches')     87,148                        every run completes
+reltol 5e-4                    54,052                        levels within 0.7 mV of 1e-4; mismatch
+                                                             sample 8 of the column stopped on a time
+                                                             step too small at a row input
+reltol 5e-4, 50 fF on inputs   not counted                   all 15 column runs complete (CI run)
+reltol 1e-3                    39,621                        a column sample and the settle bench's
+                                                             operating point at ss_cold stopped
+=============================  ============================  ======================================
+
+The column bench runs at reltol 5e-4 with 50 fF of wire on each input; every other bench stays at
+1e-4, since the settle and offset figures moved by up to 0.35 ns and 1.8 mV at 1e-3. Three quarters
+of each cycle's time points fall on the phase generator's edges, which no option thins without
+loosening the step control. The offset bench now reads after one warm-up cycle instead of two: on
+each of its 30 samples the count-0 level moves by at most 0.15 mV, and the bench takes 0.61 of its
+time points. The supply-ramp benches end 8 us after the ramp instead of 20 us, well after the
+start-up that they time.

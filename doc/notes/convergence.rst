@@ -61,3 +61,17 @@ The shunt is not free: on sample 9, its deck rerun by hand with each shunt, the 
 at 500 GOhm, 0.52 mV at 100 GOhm with gmin at 1e-11, and 0.78 mV at 10 GOhm, where the shunt's
 current begins to move the floating col node while the op-amp is off. Shunts of 100 GOhm and more
 stay within a few tenths of a millivolt of each other, against an 18 mV row.
+
+Four columns and the generators sized for them made the operating points more fragile. The tile
+bench's operating point at ss_cold failed at 100 and 10 GOhm, then at 500 GOhm after the vcm
+resistor and the supply decoupling changed, and converged at 1 TOhm, 300 and 200 GOhm; after the
+bias leg's clamp changed it failed at 1 TOhm and converged at 500 GOhm at all three of its
+corners, which the bench now uses. The phases bench, with the generator sized for four columns,
+converges at ss_cold at 1 TOhm, 300 and 200 GOhm and not at 500 GOhm, and uses 1 TOhm. Each value
+was found with operating-point-only copies of the decks at each corner, run by ``signoff sim``
+outside CI; a different sizing anywhere in the tile can move it again. Two transient stalls came
+with the tile as well. The tile bench at ff_hot stopped at 472 ns on a time step too small at vdd,
+behind the grid's 1 Ohm, until the tile carried its own 5.4 pF of supply decoupling. The legs
+bench's mismatch sample 3 at sf_cold stopped at the clock buffer's inner node while the clock came
+straight from the source; it now comes through the tester's 1 kOhm and 10 fF, as in the column's
+benches.

@@ -63,7 +63,7 @@ the real-number model, the noise estimate and the main curves.
 
 ## Results
 
-In the last CI run, at commit 7a576f4, every row of `signoff run signoff/olivecolumn.toml` is met except those
+In the last CI run, at commit 52333fe, every row of `signoff run signoff/olivecolumn.toml` is met except those
 listed in `signoff/pending` with their reasons; the figures, corners and sources are in the
 datasheet's characteristics table. The column benches simulate the extracted netlists of the
 drawn op-amp and the drawn array, with the schematics of every other block.
@@ -84,12 +84,17 @@ drawn op-amp and the drawn array, with the schematics of every other block.
 | output still holding the count 40 ns after en (own row) | 40 ns | met at every corner |
 | supply current against the same column with the bias held on (own row) | 0.6 at tt | met |
 | op-amp current between windows (stretch) | 2 uA at ff_hot | missed, listed |
-| vout's excursion during the wake (own row) | 50 mV | missed at tt, listed |
+| vout's excursion during the wake (own row) | 50 mV | missed at ff_hot, listed |
 | count-0 shift and wake after a 1 MHz off phase (own rows) | 0.1 count, 50 mV | met at tt, ss_cold and sf_cold; missed at ff_hot (both) and fs_hot (wake), listed |
 | test window: column level error and comparator offset change (own rows) | 0.14 count, 9.5 mV | met |
 | test-mode run of the sequencer's RTL on the transistor column (own row) | 0 wrong bits at tt | met |
 | row lines' coupling into a count-0 read, all weights 0 (own row) | 0.1 count | met at every corner |
 | LU.b and wide-metal spacing in the drawn op-amp, cell and array (own rows) | 0 | met |
+| tile: wrong reads and test-mode bits in any column, a victim column at counts 0 and 16 (own row) | 0 | met at tt, ss_cold and ff_hot |
+| tile: move of the victim's count-0 and count-16 levels when the others read 16 instead of 0 (own row) | 0.1 count | met, 0.045 count at most |
+| tile: phase gaps, pair skew, auto-zero interval, edge order and bias window with four columns' loads (own rows) | as the column's | met at tt, ss_cold and ff_hot |
+| tile: supply current a column, and the far column's wake (own rows) | 400 uA at tt, 5 ns | met: 295 uA, 2.0 ns |
+| bias legs: current 2 ns after en and when az opens, spread of four legs, with mismatch (own rows) | 2%, 2%, 5% | az and spread met; 2 ns after en missed (10.8% at ss_cold over ten samples), listed |
 
 Each drawn block has a sign-off of its own, of kind analog: zero DRC errors in the kit's deck, an
 LVS match, extraction, and rows on that block alone. The layouts are drawn by scripts under
@@ -160,43 +165,45 @@ run with:
 | `python3 scripts/drift_table.py` | the held lines' drift over a 1.1 us off phase at tt and ff_hot (doc/notes/held-lines.rst) |
 | `make generate` | types out the parent netlists and the generated benches again |
 
-In the last CI run, at commit 7a576f4, on a clean clone with an empty HOME on an 8-core machine,
-`.ci/run` took 19 min 12 s and 146.6 CPU minutes (user and system time of the whole run under
-`/usr/bin/time`), within the 30 minutes that CI aims at and the 170 CPU minutes that leave a fifth
-of spread under the 200 that a 2-core machine can give within CI's two hours. The two runs before
-it, with the same benches but for the model bench's block run, took 155.0 and 139.5 CPU minutes.
-Each bench's share in the last run, as the summed times of its run folders (`python3
+In the last CI run, at commit 52333fe, on a clean clone with an empty HOME on an 8-core machine,
+`.ci/run` took 25 min 19 s and 166.4 CPU minutes (user and system time of the whole run under
+`/usr/bin/time`), within the 170 CPU minutes that leave a fifth of spread under the 200 that a
+2-core machine can give within CI's two hours, and over the 30 minutes that CI aims at. The run
+before it, with the same decks but for the legs bench's clock, took 163.9 CPU minutes. Each
+bench's share in the last run, as the summed times of its run folders (`python3
 scripts/ci_time.py build/signoff`, which gives about the CPU time of each run, since each ngspice
 run is one thread; the model bench runs two or three at once, so its CPU time is higher than its
 folders' time):
 
 | configuration and bench | runs | minutes |
 |---|---|---|
-| olivecolumn column | 15 | 76.2 |
-| olivecolumn offset | 30 | 20.2 |
-| olivecolumn slowrate | 5 | 7.3 |
-| olivecolumn settle | 5 | 7.2 |
-| olivecolumn phases | 5 | 6.6 |
-| olivecolumn model | 1 | 6.3 |
-| olivecolumn power | 1 | 5.1 |
-| olivecolumn coupling | 5 | 4.8 |
-| olivecolumn strongarm_offset | 30 | 4.7 |
-| olivecolumn seqflow | 1 | 2.5 |
-| olivecolumn biasstart and biasstart_1us | 10 | 2.2 |
-| olivecolumn offcur | 1 | 1.0 |
+| olivecolumn column | 15 | 58.8 |
+| olivecolumn tile | 3 | 20.2 |
+| olivecolumn offset | 30 | 15.7 |
+| olivecolumn slowrate | 5 | 10.3 |
+| olivecolumn settle | 5 | 9.7 |
+| olivecolumn model | 1 | 9.2 |
+| olivecolumn phases | 5 | 7.8 |
+| olivecolumn power | 1 | 6.8 |
+| olivecolumn coupling | 5 | 6.6 |
+| olivecolumn legs | 20 | 5.0 |
+| olivecolumn strongarm_offset | 30 | 4.6 |
+| olivecolumn biasstart and biasstart_1us | 10 | 3.1 |
+| olivecolumn seqflow | 1 | 2.9 |
+| olivecolumn offcur | 1 | 1.4 |
 | olivecolumn loop | 5 | 0.8 |
-| opamp opamp_loop | 3 | 0.4 |
-| cim_cell cell | 5 | 0.4 |
-| cim_array cim_array | 3 | 0.3 |
-| faults of every configuration | 5 | 0.4 |
-| the rest (strongarm, layout rules, model_step, seqbench, array_wiring) | 28 | 0.4 |
-| all | 155 | 146.9 |
+| faults of every configuration | 6 | 1.6 |
+| opamp opamp_loop | 3 | 0.6 |
+| cim_cell cell | 5 | 0.6 |
+| cim_array cim_array | 3 | 0.4 |
+| the rest (strongarm, layout rules, model_step, seqbench, array_wiring) | 25 | 0.6 |
+| all | 179 | 166.7 |
 
 The column bench reads its written pattern in two reads, the pattern and its complement as row
-inputs, in place of sixteen one-hot reads and three mixed reads, which took it from 37 cycles to
-20 (doc/notes/ci-time.rst). The table sums to more than the 140 minutes that the plan gives each
-piece of work's table (139.9 and 156.1 in the two runs before), so the margin that the tile's
-benches will need is not there yet and stays listed; the whole run is within its 170 CPU minutes.
+inputs, and runs at reltol 5e-4 with 50 fF on its inputs; the offset bench reads after one warm-up
+cycle (doc/notes/ci-time.rst). The table sums to more than the 140 minutes that the plan gives each
+piece of work's table, which stays listed (ci_bench_table); the whole run is within its 170 CPU
+minutes.
 
 ## Layout of the project
 
