@@ -411,10 +411,11 @@ the README.
        bias_startup, bias_startup_1us, bias_leg and bias_leg_1us with four legs
    * - W7
      - CI on a clean clone took 197 to 238 CPU minutes with the same decks.
-     - Met for the whole run, not for the benches' table. With the tile's benches a clean run
-       took 166.4 CPU minutes and 25.3 minutes (commit 52333fe), within 170, and its benches add
-       up to 166.7 minutes against the plan's 140 a piece of work, which stays listed
-       (ci_bench_table); the tile bench is 20.2 of them and the legs bench 5.0.
+     - Not held. With the tile's benches clean runs took 163.9, 166.4 (commit 52333fe) and
+       180.8 CPU minutes (commit 19f4017, the same decks but for comments), so the spread takes
+       the whole run past 170, and the benches add up to 166.7 minutes against the plan's 140 a
+       piece of work; both stay listed (ci_bench_table). The tile bench is 20.2 of them and the
+       legs bench 5.0.
      - README, CI time; doc/notes/ci-time.rst
 
 Review of the test sequencer

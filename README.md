@@ -169,7 +169,10 @@ In the last CI run, at commit 52333fe, on a clean clone with an empty HOME on an
 `.ci/run` took 25 min 19 s and 166.4 CPU minutes (user and system time of the whole run under
 `/usr/bin/time`), within the 170 CPU minutes that leave a fifth of spread under the 200 that a
 2-core machine can give within CI's two hours, and over the 30 minutes that CI aims at. The run
-before it, with the same decks but for the legs bench's clock, took 163.9 CPU minutes. Each
+before it, with the same decks but for the legs bench's clock, took 163.9 CPU minutes, and the run
+after it, at commit 19f4017, whose netlists and decks differ from it only in comments, took
+180.8 CPU minutes and 26 min 48 s, over the 170; the budget is not held with the spread that the
+same decks show, which stays listed (ci_bench_table). Each
 bench's share in the last run, as the summed times of its run folders (`python3
 scripts/ci_time.py build/signoff`, which gives about the CPU time of each run, since each ngspice
 run is one thread; the model bench runs two or three at once, so its CPU time is higher than its
