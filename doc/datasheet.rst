@@ -43,8 +43,8 @@ Pins
      - 1.08 to 1.32 V
    * - clk
      - in
-     - read clock, high for 50 ns and low for 50 to 450 ns (10 MHz down to 2 MHz); the bias
-       window and the decision follow its high time
+     - read clock, high for 50 ns and low for 50 ns (10 MHz); longer low times move the levels
+       (Read cycle); the bias window and the decision follow its high time
    * - x0 to x15
      - in
      - row inputs, stable from 2 ns before clk rises until 5 ns after it falls
@@ -68,6 +68,7 @@ Pins
      - analog out
      - output, load up to 0.5 pF; holds the count from clk's falling edge until the plates drop
        at least 4 ns later, and lies within 0.25 count of its final value 40 ns after en rises
+       with tm low
    * - above
      - out
      - 1 when vout was above vth at the last test-mode decision, held until the next one
@@ -127,11 +128,13 @@ the output still holds the count where the settling figure is read. A plate drop
 input falls or when the hold ends, whichever comes first, so row inputs must be held until 5 ns
 after clk falls, which keeps vout still for at least 4 ns after cclk rises.
 
-Between windows the op-amp's floating nodes drift (doc/notes/held-lines.rst). The column reads
-within 0.1 count of its 10 MHz levels with clk low for up to 450 ns at every corner, which makes
-2 MHz the slowest supported rate; at 1 MHz (clk low 950 ns) the count-0 level after a count-16
-read moves by 0.47 count at ff_hot. After power-up, or after clk has stayed low longer, the first
-read must be discarded.
+Between windows the op-amp's floating nodes drift (doc/notes/held-lines.rst). The levels are given
+at 10 MHz. With clk low longer the held lines drift: at ff_hot, reads after clk has been low 450 ns
+fail 0.1 count of their 10 MHz levels (count 16 the most), and at 1 MHz (clk low 950 ns) the
+count-0 level after a count-16 read moves by 0.47 count. After power-up from a discharged supply,
+or after clk has stayed low longer, the first read must be discarded. After a short supply outage
+(the supply at 0 V for 500 ns) the bias lines keep part of their charge and several reads after
+the return are wrong; no bound on the reads to discard is given for that case.
 
 Test mode and the sequencer
 ---------------------------
@@ -212,8 +215,12 @@ rather than from vcm.
 The crossing cancels the output offset and the comparator's offset at the count-0 level. What
 remains must fit within half a count, 13.5 mV at 1.08 V: the column's level error against the
 ladder c0 - k vdd/40, at most 0.14 count (3.8 mV at 1.08 V), and the change of the comparator's
-offset between 0.75 vdd and the level of count k, at most 9.5 mV at three sigma. Both are rows
-below, the first at every corner and with mismatch, the second with 30 mismatch samples.
+offset between 0.75 vdd and the level of count k, at most 9.5 mV at three sigma on the comparator
+alone with both inputs driven alike. In the column the comparator's kick recovers faster on vout
+than on vth, which adds to this change, and at ff_hot it fails 9.5 mV without mismatch. The
+half-count budget is therefore not shown for the comparator in place, and a good column can fail
+the test at the top of the ramp. Both are rows below, the first at every corner and with mismatch,
+the second with 30 mismatch samples.
 
 Characteristics
 ---------------
@@ -406,8 +413,8 @@ every corner, the worst corner is given.
      - tt sample 4
      - 0.14 count
      - extracted op-amp and array
-   * - comparator offset change from 0.75 vdd to 0.35, 0.45, 0.55 and 0.65 vdd, mean and three
-       sigma, 30 mismatch samples
+   * - comparator alone: offset change from 0.75 vdd to 0.35, 0.45, 0.55 and 0.65 vdd, mean and
+       three sigma, 30 mismatch samples
      - -7.6 to 8.4, -6.2 to 6.5, -3.6 to 3.4, -2.1 to 2.0 mV
      - tt
      - within 9.5 mV

@@ -78,7 +78,8 @@ The last column names the bench or row that covers it, all in ``signoff/olivecol
      - An inverter-chain auto-zero interval spread from 5 to 20 ns over the corners, and the held
        bias lines leak away while clk is stopped.
      - az opens after an RC delay of rppd and cap_cmim, which tracks the op-amp's bandwidth under a
-       constant-gm bias. The first read after power-up or an idle clock is discarded.
+       constant-gm bias. The first read after power-up from a discharged supply or an idle clock
+       is discarded.
      - phases bench, az_ns at every corner (row autozero_delay); settle row
    * - F10
      - major
@@ -128,7 +129,8 @@ shortest bench that shows it.
        offset at the count-0 level drop out. What remains is split within half a count at 1.08 V
        (13.5 mV): the column's level error against that ladder at most 0.14 count (3.8 mV), and
        the comparator's offset change from 0.75 vdd to each lower level at most 9.5 mV at three
-       sigma (8.4 mV at 0.35 vdd at tt, 30 samples). The datasheet gives the procedure.
+       sigma on the comparator alone (8.4 mV at 0.35 vdd at tt, 30 samples). The datasheet gives
+       the procedure.
      - column bench, rows test_level (every corner) and test_level_mismatch (10 samples);
        strongarm_offset bench, rows comparator_shift_035 to comparator_shift_065 (30 samples);
        model bench, row sequencer_column (the sequencer's RTL driving the transistor column at
@@ -265,8 +267,9 @@ read by hand. The cases below came from those readings.
        85 C within 1 us. The datasheet allowed any stop under 10 us.
      - Recorded and partly met (doc/notes/held-lines.rst). The count-0 level after a 950 ns off
        phase moves 0.47 count at ff_hot and 0.025 count or less elsewhere; the sweep holds it
-       within 0.1 count up to 450 ns off, so the datasheet names 10 down to 2 MHz. The wake after
-       a long off phase passes 50 mV at ff_hot and fs_hot. Both 1 MHz rows are listed.
+       within 0.1 count up to 450 ns off, but reads of higher counts fail 0.1 count there at
+       ff_hot, so the datasheet gives the levels at 10 MHz alone. The wake after a long off phase
+       passes 50 mV at ff_hot and fs_hot. Both 1 MHz rows are listed.
      - slowrate bench, rows slowrate_shift and slowrate_wake at every corner; make
        slowrate-sweep; scripts/drift_table.py
    * - W3
@@ -285,6 +288,11 @@ read by hand. The cases below came from those readings.
        201.7 CPU minutes, so the settle bench's held windows and the power bench were shortened;
        the next took 197 CPU minutes and 26 min 4 s on 8 cores (README).
      - README, CI time
+   * - D1
+     - Datasheet claims outran the circuit: a 2 MHz rate, discarding one read after any
+       power-up, the comparator's 9.5 mV in place, settling in test mode.
+     - Words narrowed; circuit unchanged.
+     - no bench
 
 The array drawn
 ---------------

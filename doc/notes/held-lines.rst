@@ -86,9 +86,10 @@ sf_cold  0.001, 38.8 mV     0.000, 35.1 mV     0.001, 30.1 mV     0.004, 22.1 mV
 fs_hot   0.045, 26.6 mV     0.040, 27.7 mV     0.030, 37.7 mV     0.022, 62.5 mV
 =======  =================  =================  =================  =================
 
-The count-0 level holds within 0.1 count up to 450 ns off at every corner, so the datasheet names
-10 down to 2 MHz as the supported rates. At 1 MHz it moves 0.47 count at ff_hot, where d1, d5 and
-o2 reach the rails within the off phase, and the rows slowrate_shift and slowrate_wake stay listed.
+The count-0 level holds within 0.1 count up to 450 ns off at every corner in this sweep; on the
+current circuit, reads at ff_hot fail 0.1 count with clk low 450 ns, count 16 the most. At 1 MHz
+the count-0 level moves 0.47 count at ff_hot, where d1, d5 and o2 reach the rails within the off
+phase, and the rows slowrate_shift and slowrate_wake stay listed.
 The wake excursion at ff_hot passes 50 mV from 150 ns off on, and at 10 MHz it is 40.6 mV (settle
 bench). o2 starts the window far below its working level, so the output device xm9 wakes strongly
 on and out rises before the loop catches it.

@@ -74,7 +74,7 @@ drawn op-amp and the drawn array, with the schematics of every other block.
 | output step | 28.5 to 31.5 mV at tt | met: 29.96 mV on the extracted array; 29.98 mV with the array's schematic and its col estimate (column bench at tt, outside CI) |
 | deviation from the best-fit line | 0.3 count | met at every corner and in 10 mismatch samples |
 | output offset at count 0, mean and three sigma | within 18 mV | met, 30 mismatch samples |
-| distance from the final value 40 ns after en | 0.25 count | met at every corner |
+| distance from the final value 40 ns after en | 0.25 count | met at every corner with tm low; missed in test mode, listed |
 | amplify-phase phase margin (and own rows on gain margin and auto-zero) | 55 deg | met at every corner |
 | average supply current at 10 MHz | 400 uA at tt | met |
 | model against transistors | 0.2 count at tt | met |
@@ -86,7 +86,7 @@ drawn op-amp and the drawn array, with the schematics of every other block.
 | op-amp current between windows (stretch) | 2 uA at ff_hot | missed, listed |
 | vout's excursion during the wake (own row) | 50 mV | missed at ff_hot, listed |
 | count-0 shift and wake after a 1 MHz off phase (own rows) | 0.1 count, 50 mV | met at tt, ss_cold and sf_cold; missed at ff_hot (both) and fs_hot (wake), listed |
-| test window: column level error and comparator offset change (own rows) | 0.14 count, 9.5 mV | met |
+| test window: column level error and comparator offset change (own rows) | 0.14 count, 9.5 mV | met for the comparator alone; in place the change fails 9.5 mV at ff_hot |
 | test-mode run of the sequencer's RTL on the transistor column (own row) | 0 wrong bits at tt | met |
 | row lines' coupling into a count-0 read, all weights 0 (own row) | 0.1 count | met at every corner |
 | LU.b and wide-metal spacing in the drawn op-amp, cell and array (own rows) | 0 | met |
