@@ -63,7 +63,7 @@ the real-number model, the noise estimate and the main curves.
 
 ## Results
 
-In the last CI run, at commit 52333fe, every row of `signoff run signoff/olivecolumn.toml` is met except those
+In the CI runs at commits 52333fe and 7d4a27d, which give the same figures, every row of `signoff run signoff/olivecolumn.toml` is met except those
 listed in `signoff/pending` with their reasons; the figures, corners and sources are in the
 datasheet's characteristics table. The column benches simulate the extracted netlists of the
 drawn op-amp and the drawn array, with the schematics of every other block.
@@ -165,48 +165,47 @@ run with:
 | `python3 scripts/drift_table.py` | the held lines' drift over a 1.1 us off phase at tt and ff_hot (doc/notes/held-lines.rst) |
 | `make generate` | types out the parent netlists and the generated benches again |
 
-In the last CI run, at commit 52333fe, on a clean clone with an empty HOME on an 8-core machine,
-`.ci/run` took 25 min 19 s and 166.4 CPU minutes (user and system time of the whole run under
-`/usr/bin/time`), within the 170 CPU minutes that leave a fifth of spread under the 200 that a
-2-core machine can give within CI's two hours, and over the 30 minutes that CI aims at. The run
-before it, with the same decks but for the legs bench's clock, took 163.9 CPU minutes, and the run
-after it, at commit 19f4017, whose netlists and decks differ from it only in comments, took
-180.8 CPU minutes and 26 min 48 s, over the 170; the budget is not held with the spread that the
-same decks show, which stays listed (ci_bench_table). Each
-bench's share in the last run, as the summed times of its run folders (`python3
-scripts/ci_time.py build/signoff`, which gives about the CPU time of each run, since each ngspice
-run is one thread; the model bench runs two or three at once, so its CPU time is higher than its
-folders' time):
+In the last CI run, at commit 7d4a27d, on a clean clone with an empty HOME on an 8-core machine,
+`.ci/run` took 32 min 36 s and 220.5 CPU minutes (user and system time of the whole run under
+`/usr/bin/time`), over the 170 CPU minutes that leave a fifth of spread under the 200 that a
+2-core machine can give within CI's two hours. Its netlists and decks are those of commit 52333fe,
+whose run took 166.4 CPU minutes and 25 min 19 s, and of commit 19f4017, whose run took
+180.8 CPU minutes and 26 min 48 s; in this run every bench took about a third longer than at
+52333fe. The budget is not held with the spread that the same decks show, which stays listed
+(ci_bench_table). Each bench's share in the last run, as the summed times of its run folders
+(`python3 scripts/ci_time.py build/signoff`, which gives about the CPU time of each run, since
+each ngspice run is one thread; the model bench runs two or three at once, so its CPU time is
+higher than its folders' time):
 
 | configuration and bench | runs | minutes |
 |---|---|---|
-| olivecolumn column | 15 | 58.8 |
-| olivecolumn tile | 3 | 20.2 |
-| olivecolumn offset | 30 | 15.7 |
-| olivecolumn slowrate | 5 | 10.3 |
-| olivecolumn settle | 5 | 9.7 |
-| olivecolumn model | 1 | 9.2 |
-| olivecolumn phases | 5 | 7.8 |
-| olivecolumn power | 1 | 6.8 |
-| olivecolumn coupling | 5 | 6.6 |
-| olivecolumn legs | 20 | 5.0 |
-| olivecolumn strongarm_offset | 30 | 4.6 |
-| olivecolumn biasstart and biasstart_1us | 10 | 3.1 |
-| olivecolumn seqflow | 1 | 2.9 |
-| olivecolumn offcur | 1 | 1.4 |
-| olivecolumn loop | 5 | 0.8 |
-| faults of every configuration | 6 | 1.6 |
-| opamp opamp_loop | 3 | 0.6 |
+| olivecolumn column | 15 | 82.6 |
+| olivecolumn tile | 3 | 24.2 |
+| olivecolumn offset | 30 | 21.2 |
+| olivecolumn model | 1 | 14.0 |
+| olivecolumn slowrate | 5 | 13.3 |
+| olivecolumn settle | 5 | 12.6 |
+| olivecolumn phases | 5 | 9.4 |
+| olivecolumn coupling | 5 | 8.8 |
+| olivecolumn power | 1 | 8.4 |
+| olivecolumn legs | 20 | 7.3 |
+| olivecolumn strongarm_offset | 30 | 4.8 |
+| olivecolumn biasstart and biasstart_1us | 10 | 3.9 |
+| olivecolumn seqflow | 1 | 3.5 |
+| olivecolumn offcur | 1 | 1.7 |
+| olivecolumn loop | 5 | 1.0 |
+| faults of every configuration | 6 | 1.8 |
+| opamp opamp_loop | 3 | 0.8 |
 | cim_cell cell | 5 | 0.6 |
-| cim_array cim_array | 3 | 0.4 |
-| the rest (strongarm, layout rules, model_step, seqbench, array_wiring) | 25 | 0.6 |
-| all | 179 | 166.7 |
+| cim_array cim_array | 3 | 0.5 |
+| the rest (strongarm, layout rules, model_step, seqbench, array_wiring) | 25 | 0.8 |
+| all | 179 | 221.0 |
 
 The column bench reads its written pattern in two reads, the pattern and its complement as row
 inputs, and runs at reltol 5e-4 with 50 fF on its inputs; the offset bench reads after one warm-up
 cycle (doc/notes/ci-time.rst). The table sums to more than the 140 minutes that the plan gives each
-piece of work's table, which stays listed (ci_bench_table); the whole run is within its 170 CPU
-minutes.
+piece of work's table, and the whole run is over its 170 CPU minutes; both stay listed
+(ci_bench_table).
 
 ## Layout of the project
 
