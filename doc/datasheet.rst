@@ -128,10 +128,10 @@ the output still holds the count where the settling figure is read. A plate drop
 input falls or when the hold ends, whichever comes first, so row inputs must be held until 5 ns
 after clk falls, which keeps vout still for at least 4 ns after cclk rises.
 
-Between windows the op-amp's floating nodes drift (doc/notes/held-lines.rst). The levels are given
-at 10 MHz. With clk low longer the held lines drift: at ff_hot, reads after clk has been low 450 ns
-fail 0.1 count of their 10 MHz levels (count 16 the most), and at 1 MHz (clk low 950 ns) the
-count-0 level after a count-16 read moves by 0.47 count. After power-up from a discharged supply,
+The levels are given at 10 MHz. With clk low longer the held lines drift
+(doc/notes/held-lines.rst): at ff_hot, reads after clk has been low 450 ns fail 0.1 count of their
+10 MHz levels (count 16 the most), and at 1 MHz (clk low 950 ns) the count-0 level after a
+count-16 read moves by 0.47 count. After power-up from a discharged supply,
 or after clk has stayed low longer, the first read must be discarded. After a short supply outage
 (the supply at 0 V for 500 ns) the bias lines keep part of their charge and several reads after
 the return are wrong; no bound on the reads to discard is given for that case.
